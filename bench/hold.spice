@@ -15,8 +15,8 @@ Vref   ref   0     1.35
 Vclk   clks  0     pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 Rclk   clks  clk   50
 
-* input through 200 ohm, 20 mV pre-step into the first track
-Vin    vins  0     pwl(0 0.68 10n 0.68 10.1n 0.70)
+* input through 200 ohm, 20 mV pre-step into the third track
+Vin    vins  0     pwl(0 0.68 20n 0.68 20.1n 0.70)
 Rin    vins  vin   200
 
 * comparator clock
@@ -33,8 +33,8 @@ Xload  vsa 0 vout ref sac      strongarm_load
 run
 
 * pre-step
-meas tran held_pre   find v(vout) at=9n
-meas tran held_first find v(vout) at=19n
+meas tran held_pre   find v(vout) at=19n
+meas tran held_first find v(vout) at=29n
 let follow = (held_first - held_pre)/0.02
 
 * track and held reads of the last period

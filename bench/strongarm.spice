@@ -3,7 +3,7 @@ StrongARM bench load, decision time, 2 mV resolution, kickback and power
 * strongarm.spice   StrongARM load decision, kickback and power
 * ---------------------------------------------------------------------------
 
-.include $ROOT/bench/strongarm_load.spice
+.include strongarm_load.spice
 
 * supplies
 Vsa   vdd  0  {vdd}
