@@ -23,8 +23,8 @@ Vclk   clks  0     pwl(0 0  0.1n {vdd}  5n {vdd}
 +                      105.1n 0)
 Rclk   clks  clk   50
 
-* input through 200 ohm, pre-step, 0.55 V, then 0.85 V from 55 ns
-Vin    vins  0     pwl(0 0.57 20n 0.57 20.1n 0.55 55n 0.55 55.1n 0.85)
+* input through 200 ohm, pre-step at mid range, 0.55 V from 30 ns, 0.85 V from 55 ns
+Vin    vins  0     pwl(0 0.68 20n 0.68 20.1n 0.70 30n 0.70 30.1n 0.55 55n 0.55 55.1n 0.85)
 Rin    vins  vin   200
 
 * comparator clock, decisions after each normal read point and none near the end reads
@@ -50,7 +50,7 @@ run
 * pre-step
 meas tran held_pre   find v(vout) at=19n
 meas tran held_first find v(vout) at=29n
-let follow = (held_pre - held_first)/0.02
+let follow = (held_first - held_pre)/0.02
 
 * normal read point and end of each extended hold
 meas tran read_low  find v(vout) at=39n

@@ -15,8 +15,8 @@ Vref   ref   0     1.35
 Vclk   clks  0     pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 Rclk   clks  clk   50
 
-* input through 200 ohm, pre-step, step up at 40 ns, step down at 70 ns
-Vin    vins  0     pwl(0 0.57 20n 0.57 20.1n 0.55 40n 0.55 40.1n 0.85 70n 0.85 70.1n 0.55)
+* input through 200 ohm, pre-step at mid range, 0.55 V, step up at 50 ns, step down at 80 ns
+Vin    vins  0     pwl(0 0.68 20n 0.68 20.1n 0.70 30n 0.70 30.1n 0.55 50n 0.55 50.1n 0.85 80n 0.85 80.1n 0.55)
 Rin    vins  vin   200
 
 * comparator clock
@@ -27,7 +27,7 @@ Xdut   vdd 0 clk vin vout      akisvtrackhold
 Xload  vsa 0 vout ref sac      strongarm_load
 
 .save v(vout)
-.tran 10p 100n
+.tran 10p 110n
 
 .control
 run
@@ -35,13 +35,13 @@ run
 * pre-step
 meas tran held_pre   find v(vout) at=19n
 meas tran held_first find v(vout) at=29n
-let follow = (held_pre - held_first)/0.02
+let follow = (held_first - held_pre)/0.02
 
 * first held sample after each step against the settled one
-meas tran held_up    find v(vout) at=49n
-meas tran settled_up find v(vout) at=69n
-meas tran held_dn    find v(vout) at=79n
-meas tran settled_dn find v(vout) at=99n
+meas tran held_up    find v(vout) at=59n
+meas tran settled_up find v(vout) at=79n
+meas tran held_dn    find v(vout) at=89n
+meas tran settled_dn find v(vout) at=109n
 let error_up = (held_up - settled_up)*1000
 let error_dn = (held_dn - settled_dn)*1000
 
