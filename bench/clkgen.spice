@@ -15,17 +15,17 @@ Rclk  clks  clk  50
 X1  vdd 0 clk ph1 ph2  sv_clkgen
 
 * ph1 load, 7 switch gates and wire
-XL1  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL2  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL3  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL4  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL5  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL6  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL7  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL3  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL4  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL5  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL6  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL7  vsw ph1 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw1  ph1 0  15f
 
 * ph2 load, 1 switch gate and wire
-XL8  vsw ph2 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL8  vsw ph2 vsw 0  sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw2  ph2 0  5f
 
 .tran 2p 62n

@@ -15,7 +15,7 @@ Xbuffer  VDD VSS OUT VBP VOUT             sv_buffer
 * ---------------------------------------------------------------------------
 * Wire estimates between blocks
 * ---------------------------------------------------------------------------
-CwPH1    PH1   VSS  10f    $ one net along eight switch gates
+CwPH1    PH1   VSS  10f    $ one net along seven switch gates
 CwPH2    PH2   VSS  4f
 CwOUT    OUT   VSS  4f     $ node B to follower gate
 CwVBP    VBP   VSS  4f

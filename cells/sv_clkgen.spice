@@ -13,7 +13,7 @@
 .param wp1a = 1.4
 .param wn1b = 2
 .param wp1b = 4
-.param wn1c = 6      $ sets PH1 fall near 40 ps into about 85 fF
+.param wn1c = 6      $ PH1 fall near 30 ps into seven switch gates and wire
 .param wp1c = 8
 .param wn2a = 0.5    $ ph2 chain sized for about 20 fF
 .param wp2a = 1

@@ -7,12 +7,12 @@
 * ---------------------------------------------------------------------------
 * Sizes
 * ---------------------------------------------------------------------------
-.param wf  = 4      $ half-unit finger
-.param lf  = 1      $ gate area against switch charge
-.param wp  = 14    $ mirror finger
-.param lp  = 0.5    $ shortest mirror that keeps lambda_p near lambda_n
-.param ws  = 0.42   $ unit switch
-.param ls  = 0.15   $ unit switch length
+.param wf  = 4      $ half-unit finger, 2 fingers a unit, 7 uA a unit at tt and 0.55 V
+.param lf  = 1      $ 4 um2 a finger holds switch feedthrough near 7 mV a unit
+.param wp  = 14     $ node A 65 mV under node B at tt and 0.70 V
+.param lp  = 0.5    $ lambda_p 0.08 per V, shorter lengths move V_A further over corners
+.param ws  = 0.42   $ least width, least charge for the conductance
+.param ls  = 0.15   $ charge times on-resistance goes as the square of length
 .param cwa = 5f     $ wire estimate, node A
 .param cwb = 5f     $ wire estimate, node B
 .param cwg = 2f     $ wire estimate, each gate
