@@ -84,7 +84,8 @@ echo "overdrive_085_v = $&vov_hi"
 echo "slew_2080_v_per_ns = $&slew_avg"
 echo "slew_peak_v_per_ns = $&slew_peak"
 echo "tau_ns = $&tau"
-echo "cgg_follower_ff = $&cgg"
+let cgg_ff = cgg*1e15
+echo "cgg_follower_ff = $&cgg_ff"
 echo "cin_effective_ff = $&cin"
 echo "ibuf_ua = $&ibuf_ua"
 echo "power_mw = $&pbuf"

@@ -1,0 +1,88 @@
+=========================================
+akisvtrackhold design review
+=========================================
+
+1 Findings
+==========
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan, and a second reading of the plan added DR-10. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that now covers it. The figures quoted are schematic simulations by ``signoff sim`` at this revision, one bench at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and state
+   * - DR-1
+     - Follower at ss_cold, 1.7 V, VIN = 0.85 V: a tt-sized follower puts VOUT near 1.66 V and the pull-up in triode.
+     - serious
+     - Follower run near weak inversion at about 44 to 86 uA, pull-up of eight bias units with V_SD(sat) of 0.096 V at ss_cold, VOUT at most 1.60 V.
+     - buffer bench: VOUT 1.597 V at ss_cold, slope -3.0%, overdrive 0.06 V against the 0.05 V aim. Gain and function benches at ss_cold still miss, mainly from the core. Open, listed under gain_error and function.
+   * - DR-2
+     - The acquisition lead 3 tau_A + 2 tau_B - tau_G1 varies with the signal and sets HD2.
+     - serious
+     - Locked tone moved to 1/64 of fs. The 0.8 ns lead-variation budget is not yet shown.
+     - sfdr bench at every corner: 45.8 dB tt, 50.8 dB ff_hot, 33.8 dB ss_cold. The core-only sine at ss_cold was not run. Open, listed under sfdr.
+   * - DR-3
+     - Settling residues on node A (three times) and G2 (twice) multiply at ss_cold, VIN = 0.55 V.
+     - serious
+     - The first cut is not sized from this case. Node A and the hold loop are slow at the bottom of the range at every corner.
+     - settle bench: 3.79 mV falling at tt, -15.5 mV at ss_cold. Open, listed under settling.
+   * - DR-4
+     - Mn3, Mn4 and Mp2 see V_A while Mn1, Mn2 and Mp1 see V_B, so 1.5 (lambda_n + lambda_p)(V_A - V_B)/(gm/I)n stays in the hold error.
+     - serious
+     - Hold bench prints V_A - V_B. The mirror is sized to put node A 65 mV under node B at tt. Cascodes are not built (DR-10).
+     - hold bench: 2.67 mV tt, 6.36 mV ss_cold, -4.31 mV ff_hot. track_offset bench and its two budget rows. Open, listed.
+   * - DR-5
+     - An lvt mirror's mismatch term, 2.6 to 5.2 mV referred to the output.
+     - serious
+     - Mp1 and Mp2 are pfet_01v8, four fingers of 14/0.5 each. Mn units are 8 um2.
+     - hold_error_sigma, 30 samples at tt: 3.26 mV against 5 mV. Met.
+   * - DR-6
+     - Unit switches at ss_cold, 0.85 V (little overdrive) and at ff_hot, 0.55 V (charge shares onto G2, G3, G4 unequal).
+     - serious
+     - switch_charge bench run before sizing. Unit switch 0.42/0.15 um, not 0.5 um long, because charge times on-resistance goes as the square of length (doc/design_notes.rst, section 2).
+     - switch_charge bench at every corner. Per-unit steps agree within 8% at ff_hot, 0.55 V. At ss_cold, 0.85 V the G4 step is 30% low. Open, carried by hold_error.
+   * - DR-7
+     - Droop at ff_hot, 0.55 V, where feedthrough can take G3 under threshold.
+     - serious
+     - Droop read at 0.55 V and 0.85 V.
+     - droop bench at 125 C: at most 0.85 mV at every corner. Met.
+   * - DR-8
+     - With PH1 stuck high every row passes, and a dead output reads 0% overshoot.
+     - serious
+     - Function input moved again 2 ns into each hold. Step bench prints no figure under 90% of the step. Every difference bench first checks a 20 mV pre-step at mid range. sfdr.py rejects a carrier more than 25% off 150 mV.
+     - Fault ph1_stuck_high on function_tt. Tests of residual.py and sfdr.py. Fixed.
+   * - DR-9
+     - Fingers written with m= share one mismatch draw.
+     - moderate
+     - Every finger is its own instance, and no m= is used anywhere.
+     - hold_error_sigma on the schematic. The extracted core is not built yet.
+   * - DR-10
+     - NMOS cascodes, the planned fallback for DR-4, leave the mirror's share: Mp1 and Mp2 still see V_B and V_A.
+     - serious
+     - Not built. Equalising both mirror drains (shared-bias common-gate PMOS devices under the mirror) together with the NMOS cascodes is the proposed fix, and it changes the architecture, so it is reviewed before it is built.
+     - track_offset bench: lambda_p share -0.88 mV tt, -2.45 mV ss_cold, +2.74 mV ff_hot, against half of the 1.5 mV budget. Open, listed as track_offset_lambda_p and track_offset_lambda_n.
+
+2 Fixes not taken
+=================
+
+The following fixes were considered and left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Fix
+     - Reason
+   * - A matched standing current in both mirror branches to speed node A
+     - It breaks the cell's current equations (I_A = I_d1 + I_d2).
+   * - Source degeneration of Mp1 and Mp2
+     - The drop at the top current (about 0.5 mA at ss_cold, 0.85 V) takes away node A headroom.
+   * - An input level shift
+     - Node B would rise with it and leave Mp1 and the follower no headroom at 1.7 V.
+   * - Unit switches 0.5 um long
+     - For the same on-resistance they leave about ten times the charge of a 0.15 um switch on the held gates.
