@@ -7,9 +7,9 @@
 * ---------------------------------------------------------------------------
 * Sizes
 * ---------------------------------------------------------------------------
-.param wf  = 4      $ half-unit finger, 2 fingers a unit, 7 uA a unit at tt and 0.55 V
-.param lf  = 1      $ 4 um2 a finger holds switch feedthrough near 7 mV a unit
-.param wp  = 14     $ node A 65 mV under node B at tt and 0.70 V
+.param wf  = 5.6    $ half-unit finger, 2 fingers a unit, 24 uA a unit at tt and 0.55 V
+.param lf  = 0.7    $ 3.9 um2 a finger holds switch feedthrough near 7 mV a unit
+.param wp  = 28     $ node A 57 mV under node B at tt and 0.70 V
 .param lp  = 0.5    $ lambda_p 0.08 per V, shorter lengths move V_A further over corners
 .param ws  = 0.42   $ least width, least charge for the conductance
 .param ls  = 0.15   $ charge times on-resistance goes as the square of length
