@@ -11,7 +11,7 @@
 .param lf  = 0.7    $ 3.9 um2 a finger holds switch feedthrough near 7 mV a unit
 .param wp  = 28     $ node A 57 mV under node B at tt and 0.70 V
 .param lp  = 0.5    $ lambda_p 0.08 per V, shorter lengths move V_A further over corners
-.param ws  = 0.42   $ least width, least charge for the conductance
+.param ws  = 1      $ tau_G4 under 1 ns at tt and 0.85 V, feedthrough near 10 mV a unit
 .param ls  = 0.15   $ charge times on-resistance goes as the square of length
 .param cwa = 5f     $ wire estimate, node A
 .param cwb = 5f     $ wire estimate, node B
