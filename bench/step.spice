@@ -37,8 +37,9 @@ meas tran after  find v(vout) at=39.9n
 meas tran peak   max  v(vout) from=10n to=39.9n
 let moved     = after - before
 let overshoot = (peak - after)/moved*100
+let moved_mv  = moved*1000
 
-echo "output_step_mv = $&moved"
+echo "output_step_mv = $&moved_mv"
 if moved > 0.9*0.030
   echo "overshoot_pct = $&overshoot"
 else

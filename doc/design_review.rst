@@ -20,37 +20,37 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - Follower at ss_cold, 1.7 V, VIN = 0.85 V: a tt-sized follower puts VOUT near 1.66 V and the pull-up in triode.
      - serious
      - Follower run near weak inversion at about 44 to 86 uA, pull-up of eight bias units with V_SD(sat) of 0.096 V at ss_cold, VOUT at most 1.60 V.
-     - buffer bench: VOUT 1.597 V at ss_cold, slope -3.0%, overdrive 0.06 V against the 0.05 V aim. Gain and function benches at ss_cold still miss, mainly from the core. Open, listed under gain_error and function.
+     - buffer bench: VOUT 1.597 V at ss_cold, slope -3.0%, overdrive 0.06 V against the 0.05 V aim. The gain bench at ss_cold still misses, mainly from the core. Open, listed under gain_error.
    * - DR-2
      - The acquisition lead 3 tau_A + 2 tau_B - tau_G1 varies with the signal and sets HD2.
      - serious
      - Locked tone moved to 1/64 of fs. The 0.8 ns lead-variation budget is not yet shown.
-     - sfdr bench at every corner: 45.8 dB tt, 50.8 dB ff_hot, 33.8 dB ss_cold. The core-only sine at ss_cold was not run. Open, listed under sfdr.
+     - sfdr bench at every corner: 49.3 dB tt, 54.8 dB ff_hot, 31.5 dB ss_cold. The core-only sine at ss_cold was not run. Open, listed under sfdr.
    * - DR-3
      - Settling residues on node A (three times) and G2 (twice) multiply at ss_cold, VIN = 0.55 V.
      - serious
-     - The first cut is not sized from this case. Node A and the hold loop are slow at the bottom of the range at every corner.
-     - settle bench: 3.79 mV falling at tt, -15.5 mV at ss_cold. Open, listed under settling.
+     - The core's W/L was doubled at the same area and the unit switch widened to 1 um for this case (doc/design_notes.rst, sections 1 and 4). Node A and the hold loop are still slow at the bottom of the range.
+     - settle bench: -1.50 mV rising at tt, -8.30 mV at ss_cold, -1.29 mV at ff_hot. Function met at every corner (4.12 mV at ss_cold). Open, listed under settling.
    * - DR-4
      - Mn3, Mn4 and Mp2 see V_A while Mn1, Mn2 and Mp1 see V_B, so 1.5 (lambda_n + lambda_p)(V_A - V_B)/(gm/I)n stays in the hold error.
      - serious
-     - Hold bench prints V_A - V_B. The mirror is sized to put node A 65 mV under node B at tt. Cascodes are not built (DR-10).
-     - hold bench: 2.67 mV tt, 6.36 mV ss_cold, -4.31 mV ff_hot. track_offset bench and its two budget rows. Open, listed.
+     - Hold bench prints V_A - V_B. The mirror is sized to put node A 57 mV under node B at tt. Cascodes are not built (DR-10).
+     - hold bench: 3.04 mV tt, 7.28 mV ss_cold, -5.09 mV ff_hot. track_offset bench and its two budget rows. Open, listed.
    * - DR-5
      - An lvt mirror's mismatch term, 2.6 to 5.2 mV referred to the output.
      - serious
-     - Mp1 and Mp2 are pfet_01v8, four fingers of 14/0.5 each. Mn units are 8 um2.
-     - hold_error_sigma, 30 samples at tt: 3.26 mV against 5 mV. Met.
+     - Mp1 and Mp2 are pfet_01v8, four fingers of 28/0.5 each. Mn units are two fingers of 5.6/0.7 um, 7.8 um2.
+     - hold_error_sigma, 30 samples at tt: 2.72 mV against 5 mV. Met.
    * - DR-6
      - Unit switches at ss_cold, 0.85 V (little overdrive) and at ff_hot, 0.55 V (charge shares onto G2, G3, G4 unequal).
      - serious
-     - switch_charge bench run before sizing. Unit switch 0.42/0.15 um, not 0.5 um long, because charge times on-resistance goes as the square of length (doc/design_notes.rst, section 2).
-     - switch_charge bench at every corner. Per-unit steps agree within 8% at ff_hot, 0.55 V. At ss_cold, 0.85 V the G4 step is 30% low. Open, carried by hold_error.
+     - switch_charge bench run before sizing. Unit switch 1/0.15 um, not 0.5 um long, because charge times on-resistance goes as the square of length (doc/design_notes.rst, section 2).
+     - switch_charge bench at every corner. Per-unit steps agree within 8% at ss_cold, 0.85 V and within 15% at ff_hot, 0.55 V. At ss_cold, 0.55 V the G2 share is 35% high. Open, carried by hold_error.
    * - DR-7
      - Droop at ff_hot, 0.55 V, where feedthrough can take G3 under threshold.
      - serious
      - Droop read at 0.55 V and 0.85 V.
-     - droop bench at 125 C: at most 0.85 mV at every corner. Met.
+     - droop bench at 125 C: at most 0.68 mV at every corner. Met.
    * - DR-8
      - With PH1 stuck high every row passes, and a dead output reads 0% overshoot.
      - serious
@@ -65,7 +65,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - NMOS cascodes, the planned fallback for DR-4, leave the mirror's share: Mp1 and Mp2 still see V_B and V_A.
      - serious
      - Not built. Equalising both mirror drains (shared-bias common-gate PMOS devices under the mirror) together with the NMOS cascodes is the proposed fix, and it changes the architecture, so it is reviewed before it is built.
-     - track_offset bench: lambda_p share -0.88 mV tt, -2.45 mV ss_cold, +2.74 mV ff_hot, against half of the 1.5 mV budget. Open, listed as track_offset_lambda_p and track_offset_lambda_n.
+     - track_offset bench: lambda_p share -0.75 mV tt, -2.27 mV ss_cold, +2.73 mV ff_hot, against half of the 1.5 mV budget. Open, listed as track_offset_lambda_p and track_offset_lambda_n.
 
 2 Fixes not taken
 =================

@@ -20,22 +20,26 @@ The table gives each row of the specification at the three sign-off corners: tt 
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| hold_error | hold | within 4 mV | 2.67 mV | **6.36 mV** | **-4.31 mV** |
-| hold_error_sigma | hold, 30 samples | at most 5 mV | 3.26 mV | | |
-| gain_error | gain | within 3% | **-3.35%** | **-7.62%** | -2.41% |
-| settling, rising step | settle | within 1 mV | **-1.83 mV** | **-15.5 mV** | **-1.52 mV** |
-| settling, falling step | settle | within 1 mV | **3.79 mV** | **-14.2 mV** | 0.39 mV |
-| droop at 125 C, 0.55 V | droop | within 1.5 mV | 0.60 mV | -0.50 mV | 0.45 mV |
-| droop at 125 C, 0.85 V | droop | within 1.5 mV | 0.60 mV | 0.35 mV | 0.85 mV |
-| sfdr | sfdr | at least 44 dB | 45.8 dB | **33.8 dB** | 50.8 dB |
-| power | sfdr | at most 2.2 mW | 0.84 mW | | |
-| function_tt, function | function | at most 5 mV | 3.79 mV | **14.1 mV** | 1.31 mV |
+| hold_error | hold | within 4 mV | 3.04 mV | **7.28 mV** | **-5.09 mV** |
+| hold_error_sigma | hold, 30 samples | at most 5 mV | 2.72 mV | | |
+| gain_error | gain | within 3% | -2.83% | **-9.94%** | -1.91% |
+| settling, rising step | settle | within 1 mV | **-1.50 mV** | **-8.30 mV** | **-1.29 mV** |
+| settling, falling step | settle | within 1 mV | 0.99 mV | **-3.37 mV** | 0.83 mV |
+| droop at 125 C, 0.55 V | droop | within 1.5 mV | 0.51 mV | -0.38 mV | 0.45 mV |
+| droop at 125 C, 0.85 V | droop | within 1.5 mV | 0.52 mV | 0.68 mV | 0.46 mV |
+| sfdr | sfdr | at least 44 dB | 49.3 dB | **31.5 dB** | 54.8 dB |
+| power | sfdr | at most 2.2 mW | 1.38 mW | 0.96 mW | 1.88 mW |
+| function_tt, function | function | at most 5 mV | 1.59 mV | 4.12 mV | 0.75 mV |
 | stability | step | at most 10% | 0% | 0% | 0% |
 | startup_settle | startup | at most 5 us | 0 us | 0.055 us | 0 us |
 | startup_current | startup | at least 1 uA | 15.7 uA | 11.6 uA | 22.5 uA |
 | model_agreement | model | at most 1.5 mV | not built | not built | not built |
+| hold_error_2mv (stretch) | hold | within 2 mV | **3.04 mV** | **7.28 mV** | **-5.09 mV** |
+| sfdr_model (stretch) | model | at least 54 dB | not built | not built | not built |
 
-The hold error at ss_cold and ff_hot comes from the channel-length term of the track offset. Node A sits 235 mV under node B at ss_cold and 153 mV over it at ff_hot, and the track_offset bench splits the resulting offset between the PMOS mirror and the NMOS pairs (doc/design_review.rst, DR-4). The slow corner misses at the bottom of the input range, where the cell's current is about a hundredth of its value at the top.
+The two droop figures are read at 125 C at each corner's supply and process, as the row asks. The stability figure is the overshoot of a 27 mV output step; the bench prints no figure when the output moves less than 90% of its step.
+
+The hold error at ss_cold and ff_hot comes from the channel-length term of the track offset. Node A sits 226 mV under node B at ss_cold and 158 mV over it at ff_hot, and the track_offset bench splits the resulting offset between the PMOS mirror and the NMOS pairs (doc/design_review.rst, DR-4). The slow corner misses at the bottom of the input range, where the cell's current is about a hundredth of its value at the top.
 
 ## 2 Use
 
