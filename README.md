@@ -51,7 +51,7 @@ The whole track-and-hold runs at the typical corner and prints its figures with
 make sim
 ```
 
-and one bench at one corner with `make sim BENCH=hold CORNER=ss_cold`. The tests and the sign-off run as CI runs them with
+and one bench at one corner with `make sim BENCH=hold CORNER=ss_cold`. Every bench runs and prints its figures; the target exits non-zero when a bench misses a row or fails to run, which it does at tt while settling stands in signoff/pending. The tests and the sign-off run as CI runs them with
 
 ```
 make check
