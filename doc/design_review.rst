@@ -20,7 +20,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - Follower at ss_cold, 1.7 V, VIN = 0.85 V: a tt-sized follower puts VOUT near 1.66 V and the pull-up in triode.
      - serious
      - Follower run near weak inversion at about 44 to 86 uA, pull-up of eight bias units with V_SD(sat) of 0.096 V at ss_cold, VOUT at most 1.60 V.
-     - buffer bench: VOUT 1.597 V at ss_cold, slope -3.0%, overdrive 0.06 V against the 0.05 V aim. The gain bench at ss_cold still misses, mainly from the core. Open, listed under gain_error.
+     - buffer bench and its rows buffer_headroom and buffer_slope: VOUT 1.597 V at ss_cold (met), slope -3.0% at ss_cold and -1.6% at tt against the 1.5% budget (listed), overdrive 0.06 V against the 0.05 V aim. The gain bench at ss_cold still misses, mainly from the core. Open, listed under gain_error.
    * - DR-2
      - The acquisition lead 3 tau_A + 2 tau_B - tau_G1 varies with the signal and sets HD2.
      - serious

@@ -37,6 +37,22 @@ The table gives each row of the specification at the three sign-off corners: tt 
 | hold_error_2mv (stretch) | hold | within 2 mV | **3.04 mV** | **7.28 mV** | **-5.09 mV** |
 | sfdr_model (stretch) | model | at least 54 dB | not built | not built | not built |
 
+The project's own budget rows hold each block to its share (architecture budgets), from the block benches on the same runs:
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| clkgen_nonoverlap, PH2 fall to PH1 rise | clkgen | 100 to 400 ps | 194 ps | 251 ps | 165 ps |
+| clkgen_nonoverlap_sampling, PH1 fall to PH2 rise | clkgen | 100 to 400 ps | 167 ps | 218 ps | 140 ps |
+| clkgen_ph1_fall | clkgen | at most 150 ps | 27 ps | 30 ps | 29 ps |
+| clkgen_track_time | clkgen | at least 4.4 ns | 4.80 ns | 4.74 ns | 4.82 ns |
+| buffer_slope | buffer | within 1.5% | **-1.59%** | **-3.00%** | **-1.57%** |
+| buffer_headroom, VOUT at 0.85 V | buffer | at most 1.60 V | 1.436 V | 1.597 V | 1.246 V |
+| strongarm_load_decides, both 2 mV cases | strongarm | 1 | 1 | 1 | 1 |
+| track_offset_lambda_p | track_offset | within 0.75 mV | **-0.750 mV** | **-2.27 mV** | **2.73 mV** |
+| track_offset_lambda_n | track_offset | within 0.75 mV | **-1.17 mV** | **-4.05 mV** | **4.06 mV** |
+
+The switch_charge bench has no row: it is a design bench whose figures are in doc/design_notes.rst, section 2, and the sign-off does not run it.
+
 The two droop figures are read at 125 C at each corner's supply and process, as the row asks. The stability figure is the overshoot of a 27 mV output step; the bench prints no figure when the output moves less than 90% of its step.
 
 The hold error at ss_cold and ff_hot comes from the channel-length term of the track offset. Node A sits 226 mV under node B at ss_cold and 158 mV over it at ff_hot, and the track_offset bench splits the resulting offset between the PMOS mirror and the NMOS pairs (doc/design_review.rst, DR-4). The slow corner misses at the bottom of the input range, where the cell's current is about a hundredth of its value at the top.
