@@ -161,7 +161,7 @@ The unit switch width was then swept on the kept core, each width through the ho
 
 A wider switch charges G4 faster and meets gain at tt and ff_hot, but each step of width adds feedthrough to the hold error at ss_cold and ff_hot and lowers the ss_cold SFDR. The 1 um switch is the only width that meets the function row at every corner, and it is kept. The ss_cold gain error grows with width, which shows that at ss_cold the loss is not the G4 path: the held output at 0.55 V is still moving at the read because node A settles slowly at the bottom of the range, and the follower adds -3.0% there (section 6).
 
-Three changes outside the core were also run at tt and ss_cold on working copies and left out; their figures were not kept, so none is quoted. A longer or wider follower (150/1.5 um, 200/2 um, 100/1.5 um) gained slope but took headroom from the pull-up at ss_cold, 0.85 V. A bias at four times the current (res_high_po of l = 6 um) left the rising settling error near -1.1 to -1.5 mV at tt, held by a tail on VBP that the pull-up's gate-drain capacitance couples from the output step, and it raised power. Three recorded attempts on the settling row (core sizing, switch width, bias current) have not met it, and it stays on the pending list with its best figure.
+Three changes outside the core were also run at tt and ss_cold on working copies and left out. Their full figures were not kept; the one quoted below is the settle bench's rising error at tt from those runs (``signoff sim`` on a working copy, schematic). A longer or wider follower (150/1.5 um, 200/2 um, 100/1.5 um) gained slope but took headroom from the pull-up at ss_cold, 0.85 V. A bias at four times the current (res_high_po of l = 6 um) left the rising settling error near -1.1 to -1.5 mV at tt, held by a tail on VBP that the pull-up's gate-drain capacitance couples from the output step, and it raised power. Three recorded attempts on the settling row (core sizing, switch width, bias current) have not met it, and it stays on the pending list with its best figure.
 
 5 Clock generator
 =================
