@@ -7,10 +7,10 @@
 * ---------------------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------------------
-Xclkgen  VDD VSS CLK PH1 PH2              sv_clkgen
-Xcore    VDD VSS VIN PH1 PH2 OUT          sv_core
-Xbias    VDD VSS VBP                      sv_bias
-Xbuffer  VDD VSS OUT VBP VOUT             sv_buffer
+Xclkgen  VDD VSS CLK PH1 PH2                        sv_clkgen
+Xcore    VDD VSS VIN PH1 PH2 VCN VCP VBB OUT        sv_core
+Xbias    VDD VSS VBP VCP VBN VBB                    sv_bias
+Xbuffer  VDD VSS OUT VBP VBN VOUT VCN               sv_buffer
 
 * ---------------------------------------------------------------------------
 * Wire estimates between blocks
@@ -19,6 +19,10 @@ CwPH1    PH1   VSS  10f    $ one net along seven switch gates
 CwPH2    PH2   VSS  4f
 CwOUT    OUT   VSS  4f     $ node B to follower gate
 CwVBP    VBP   VSS  4f
+CwVBN    VBN   VSS  4f
+CwVCN    VCN   VSS  6f     $ follower to sixteen cascode gates
+CwVCP    VCP   VSS  6f
+CwVBB    VBB   VSS  6f
 CwVOUT   VOUT  VSS  8f     $ pin route to the comparator
 CwVIN    VIN   VSS  6f
 

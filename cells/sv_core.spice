@@ -1,74 +1,132 @@
 * ---------------------------------------------------------------------------
-* sv_core.spice   compensated switched-voltage cell
+* sv_core.spice   cascoded compensated switched-voltage cell
 * ---------------------------------------------------------------------------
 
-.subckt sv_core VDD VSS VIN PH1 PH2 OUT
+.subckt sv_core VDD VSS VIN PH1 PH2 VCN VCP VBB OUT
 
 * ---------------------------------------------------------------------------
 * Sizes
 * ---------------------------------------------------------------------------
-.param wf  = 5.6    $ half-unit finger, 2 fingers a unit, 24 uA a unit at tt and 0.55 V
-.param lf  = 0.7    $ 3.9 um2 a finger holds switch feedthrough near 7 mV a unit
-.param wp  = 28     $ node A 57 mV under node B at tt and 0.70 V
-.param lp  = 0.5    $ lambda_p 0.08 per V, shorter lengths move V_A further over corners
-.param ws  = 1      $ tau_G4 under 1 ns at tt and 0.85 V, feedthrough near 10 mV a unit
-.param ls  = 0.15   $ charge times on-resistance goes as the square of length
-.param cwa = 5f     $ wire estimate, node A
-.param cwb = 5f     $ wire estimate, node B
-.param cwg = 2f     $ wire estimate, each gate
+.param wf  = 4.2    $ half-unit finger, W/L 5: 25 uA a unit at ss_cold, 0.55 V, 0.45 V body bias
+.param lf  = 0.84   $ 3.5 um2 a finger, NMOS share of the mismatch 2.3 mV
+.param wcn = 10     $ eight fingers a side, low V_DS(sat) for node A headroom at ss_cold, 0.85 V
+.param lcn = 0.5    $ short enough that the X pole stays under 0.05 ns
+.param wp  = 20     $ ten fingers a side, node A at 0.49 V with 0.7 mA at ss_cold, 0.85 V
+.param lp  = 0.25   $ 50 um2 a side, sigma 3.7 mV at tt; at 0.3 um node A was too slow for the sfdr row
+.param wcp = 20     $ eight fingers a side, V_SG moves 0.2 V over the current range
+.param lcp = 0.5    $ gain near 35; at L = 1 um its Cgs on Y made node A ring
+.param ws  = 1      $ unit switch, G2 and G4 within 0.3 mV by the end of track at ss_cold, 0.85 V
+.param ls  = 0.15
+.param wff = 2      $ about 9 fF across S5, damps the hold loop at ss_cold, 0.85 V
+.param win = 12     $ about 300 fF on VIN, takes the switches' charge at the sampling edge
 
 * ---------------------------------------------------------------------------
-* Mirror, Mp2 diode on A and Mp1 into B
+* Mirror, Mp2 on the A side and Mp1 into B, gates on A
 * ---------------------------------------------------------------------------
-XMp2a A   A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMp2b A   A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMp2c A   A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMp2d A   A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMp1a OUT A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMp1b OUT A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMp1c OUT A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMp1d OUT A   VDD VDD sky130_fd_pr__pfet_01v8 W={wp} L={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMp2a  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2b  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2c  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2d  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2e  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2f  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2g  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2h  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2i  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp2j  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1a  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1b  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1c  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1d  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1e  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1f  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1g  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1h  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1i  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMp1j  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 
 * ---------------------------------------------------------------------------
-* Mn1 and Mn2 on B, one instance a half-unit finger
+* Common-gate PMOS pair on VCP, equal drains for Mp1 and Mp2
 * ---------------------------------------------------------------------------
-XMn1a OUT G1  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn1b OUT G1  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn2a OUT G2  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn2b OUT G2  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn2c OUT G2  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn2d OUT G2  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
+XMcp2a A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp2b A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp2c A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp2d A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp2e A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp2f A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp2g A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp2h A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1a OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1b OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1c OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1d OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1e OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1f OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1g OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1h OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 
 * ---------------------------------------------------------------------------
-* Mn3 and Mn4 on A
+* NMOS cascodes on VCN, in the body-biased p-well
 * ---------------------------------------------------------------------------
-XMn3a A   G3  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn3b A   G3  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn4a A   G4  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn4b A   G4  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn4c A   G4  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMn4d A   G4  VSS VSS sky130_fd_pr__nfet_01v8_lvt W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
+XMcnaa A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnab A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnac A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnad A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnae A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnaf A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnag A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnah A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnba OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbb OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbc OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbd OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbe OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbf OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbg OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbh OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+
+* ---------------------------------------------------------------------------
+* Mn1 and Mn2 under XB, one instance a half-unit finger
+* ---------------------------------------------------------------------------
+XMn1a  XB   G1   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn1b  XB   G1   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn2a  XB   G2   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn2b  XB   G2   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn2c  XB   G2   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn2d  XB   G2   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+
+* ---------------------------------------------------------------------------
+* Mn3 and Mn4 under XA
+* ---------------------------------------------------------------------------
+XMn3a  XA   G3   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn3b  XA   G3   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn4a  XA   G4   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn4b  XA   G4   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn4c  XA   G4   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
+XMn4d  XA   G4   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
 
 * ---------------------------------------------------------------------------
 * Unit switches, S1 = S2 = S5 = 1, S3 = 3, S4 = 2
 * ---------------------------------------------------------------------------
-XS1   VIN PH1 G1  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XS2   VIN PH1 G4  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XS3a  OUT PH1 G2  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XS3b  OUT PH1 G2  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XS3c  OUT PH1 G2  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XS4a  VIN PH1 G3  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XS4b  VIN PH1 G3  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XS5   OUT PH2 G1  VSS sky130_fd_pr__nfet_01v8_lvt W={ws} L={ls} ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
+XS1    VIN  PH1  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS2    VIN  PH1  G4   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS3a   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS3b   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS3c   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS4a   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS4b   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS5    OUT  PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-CwA   A   VSS {cwa}
-CwB   OUT VSS {cwb}
-Cw1   G1  VSS {cwg}
-Cw2   G2  VSS {cwg}
-Cw3   G3  VSS {cwg}
-Cw4   G4  VSS {cwg}
+* hold-loop damping
+* The capacitor lets G1 follow B above the loop's crossover, where S5 alone
+* lags. It carries no charge in either phase, because G1 sits at B in hold
+* and both sit at VIN in track.
+XCff   G1   OUT  sky130_fd_pr__cap_mim_m3_1  w={wff} l={wff}
+
+* input decoupling
+* The channel charge of S1, S2 and S4 leaves through VIN while the edge falls.
+* Through the 200 ohm source alone VIN dips about 11 mV at ff_hot, G3 and G4
+* sample the dip, and the held output falls 4 mV. The capacitor holds the dip
+* under 1 mV and adds 60 ps to the input time constant.
+XCin   VIN  VSS  sky130_fd_pr__cap_mim_m3_1  w={win} l={win}
 
 .ends sv_core

@@ -2,7 +2,7 @@
 akisvtrackhold design notes
 =========================================
 
-These notes keep each design failure met on the way to the first cut, with its cause and fix, and the numbers that set the sizes. Every figure is a schematic simulation by ``signoff sim`` unless it says otherwise. Figures marked "core bench" come from a core-only deck with bench-made phases and a 30 fF load, which was a working deck and is not part of the project.
+These notes keep each design failure met on the way to the first and second cuts, with its cause and fix, and the numbers that set the sizes. Sections 1 to 7 describe the first cut and section 8 onwards the cascoded second cut. Every figure is a schematic simulation by ``signoff sim`` unless it says otherwise. Figures marked "core bench" come from a core-only deck with bench-made phases and a 30 fF load, which was a working deck and is not part of the project.
 
 1 Core sizing
 =============
@@ -214,7 +214,82 @@ The buffer bench first printed the follower gate capacitance in farads under a n
 
 The step bench gives a figure only when the output moves at least 90% of its 30 mV step. The whole chain's gain at 0.70 V is about 0.91 at ss_cold (the gain error row's miss), so the output moves 27.1 mV there against the 27 mV threshold, and the stability figure at ss_cold stands on 0.5% of margin in that check.
 
-8 Not run
-=========
+8 Second cut, hand sizing of the cascoded core
+==============================================
 
-No noise estimate from .noise, no core-only sine at ss_cold, no crossings outside the three corners and no extraction have been run for this cut.
+The cascoded cell keeps the first cut's switch weighting and adds Mcn_A and Mcn_B on VCN, Mcp_1 and Mcp_2 on VCP, a body-biased p-well on VBB and a short mirror. The starting numbers came from single-device operating points at the three corners (plain ngspice on the kit's corner headers, one 5.6/0.7 um nfet_01v8_lvt finger and one 20 um pfet_01v8 finger):
+
+* Bottom current at ss_cold, 0.55 V: 1.6 uA a 5.6/0.7 um finger without body bias, 10.4 uA at 0.4 V and 12.9 uA at 0.45 V, against 114 and 182 uA at 0.85 V. The span falls from 70 to 14.
+* Power at tt: a finger of 5.6/0.7 um would put the core near 1.9 mW on a full-scale sine with 0.3 V of body bias, so the unit was cut to W/L 5 (two fingers of 4.2/0.84 um, 3.5 um2 each). The core then draws 0.62 mA at tt and 0.70 V.
+* Mirror: pfet_01v8 carries 570 uA per 20 um at V_SG 1.24 V (L = 0.15 um), 1.39 V (0.2 um) and 1.53 V (0.3 um) at ss_cold, and its gds/Id at 40 uA is 1.4, 0.32 and 0.20 per volt. Node A must stay above about 0.5 V at ss_cold, 1.7 V, 0.85 V, where each side carries 0.6 to 0.7 mA.
+* Mismatch: the 30-sample sigma split measured on three mirror sizes gives about 2.3 mV from the NMOS units, 3.0 to 4.3 mV from the mirror and 1.4 mV from the rest, so the mirror sets the sigma row.
+
+The sizes kept are in cells/sv_core.spice, each with its reason.
+
+9 Second cut, design failures
+=============================
+
+Each failure below was read from the waveform or the operating point of the failing node at the failing corner (core working decks with stand-in biases, then ``signoff sim``). Figures are schematic unless they say extracted.
+
+* Zero-current state. With VCN taken from node B, a core that starts with B at 0 V keeps its cascodes off and stays dead (node X at 0 V, 26 uA of supply current at tt). The VCN generator gets a floor of about 0.6 V, which a working deck showed to be enough at ss_cold where 0.45 V was not.
+* Node A rang after a 300 mV step with 1 um long cascodes (B undershot by 100 mV at ff_hot and recovered over 3 ns). The Cgs of Mcp on node Y put a pole below the A loop's crossover. Mcp and Mcn went to L = 0.5 um, which holds the settling error under 0.3 mV on the core alone.
+* The channel-length share stayed at 7 to 28 mV at ff_hot with 0.15 um mirror fingers and 0.35 um cascodes, because node A sits 0.5 to 0.9 V above node B there and the short devices have little gain. A 0.25 um mirror and 0.5 um lvt cascodes bring the share to 2.3 mV at ff_hot (extracted, track_offset bench) and under 0.5 mV at tt and ss_cold.
+* The VCP window of a pfet_01v8 cascode was empty at ss_cold with a 0.5 um device. The cascodes are pfet_01v8_lvt, whose threshold drops out of the window, which is set by the mirror's threshold.
+* Hold error of -6 to -8 mV at the bottom of the range, most of it at ff_hot. The channel charge of S1, S2 and S4 leaves through VIN while PH1 falls, VIN dips 11 mV through the 200 ohm source, and G3 and G4 sample the dip. A 300 fF MIM on VIN inside the core holds the dip under 1 mV; the hold error at 0.70 V went from -5.9 to -1.9 mV at ff_hot.
+* Hold loop ringing at ss_cold, 0.85 V (a 19 mV swing 1 to 3.5 ns into hold). S5 has almost no overdrive there, and its RC on G1 sits at the loop's crossover. A 9 fF MIM across S5 cut the swing to 8 mV; it carries no charge in either phase.
+* Rising step at ss_cold ended 2 to 8 mV off, because the unit switches, with their body on VSS and 0.85 V on their source, barely conduct at -40 C (G1 settled with a 0.8 ns time constant). The switches moved into the VBB well, where the body bias lowers their threshold, and the error fell to 0.3 mV on the core alone.
+* Mismatch sigma of 5.3 mV with the 160/0.2 um mirror. A 240/0.3 um mirror gave 3.7 mV but a node A of 1.2 pF and an sfdr of 43 dB on node B at ss_cold. The 200/0.25 um mirror gives 3.7 mV and 45 to 48 dB on node B; with more body bias when cold (0.51 V) it keeps the bottom of the range fast enough.
+* The extracted core drew 11 uA from VBB at ss_cold and pulled it from 0.51 to 0.44 V. Magic gives the end dummies, whose source and drain share one net, a source area of zero, and the kit's model then gives that junction 2.3 uA at 0.5 V. The dummies now sit on VBB on every terminal, which leaves 0.3 nA.
+* Settling of the whole circuit (schematic buffer) missed by 3 to 26 mV with the first buffer revision. Two causes were split apart by replacing one part at a time with a stand-in in working copies: the VCN shift chain falls slowly after a falling step of node B, so the cascodes leave saturation (26 mV at ff_hot), and the follower's gate charge couples the output's own transients into node B (about 1 mV at tt even with the VCN stand-in; 0.4 mV once the follower gate was isolated). A pull-down from VCN to node B, conducting only while VCN is too high, and a bootstrap of 12 fingers instead of 25 bring ff_hot to 3.2 mV and keep function and gain met. The coupling is not removed, and settling stays on the pending list (section 10).
+
+10 Attempts on settling and droop in the second cut
+===================================================
+
+Each attempt below was run through the settle, droop and function benches on the extracted core at tt, ss_cold and ff_hot (``signoff sim`` on working copies of the project). Figures are the worst settling error, the worst droop and the function residual.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Settling, mV (tt / ss_cold / ff_hot)
+     - Droop at 125 C, mV
+     - Function, mV
+   * - Buffer as first revised, 25 bootstrap fingers, shift-chain VCN
+     - 4.4 / 5.3 / 25.7
+     - not run
+     - 3.3 / 1.8 / 19.7
+   * - Twelve bootstrap fingers and a VCN pull-down (kept)
+     - 1.0 / 6.2 / 3.2
+     - -2.7 / -3.6 / -2.5
+     - 1.4 / 3.0 / 3.1
+   * - Unit width 5.5 um, mirror of twelve fingers, same buffer
+     - 1.1 / 8.6 / 0.4
+     - -1.5 / -2.0 / -1.2
+     - 1.2 / 6.1 / 1.1
+   * - Kept cut with 0.26 V of body bias at 125 C (a stand-in source in a working copy)
+     - 2.0 / 5.9 / 1.7
+     - -2.1 / -2.3 / -1.5
+     - 1.8 / 2.3 / 2.3
+
+The wider unit speeds the hold loop at the bottom of the range, where one unit's gm and about 0.4 pF of node B (node X follows B through VCN) set a time constant near 1.3 ns, and meets droop at tt and ff_hot. It also raises the top current at ss_cold, takes node A's headroom there and breaks the function row, which the kept cut meets, so it was not taken. More body bias when hot gained about 0.6 mV of droop but not the row, and it would break the p-well's leakage budget, so it was not taken either. Droop was met by the first cut (0.68 mV at worst) and is now missed: the read point 4 ns into hold falls on the hold loop's tail, not on leakage (the held gates move 0.7 mV in 16 ns at tt and 125 C).
+
+11 Bias and buffer, second cut
+=============================
+
+sv_bias keeps the first cut's beta multiplier and start-up and adds VBN (an nfet 5/1 diode at I_ref), VCP (a rubber diode of six pfet_01v8 20/0.2 um fingers, VDD - VCP = 1.47 V_SG, decoupled by 3.7 pF) and VBB (0.844 V_BE - 2.96 I_ref R from a vertical PNP and the multiplier's own resistor unit, decoupled by 1.5 pF). sv_buffer keeps a pfet_01v8_lvt follower with its well on OUT, bootstraps its drain with a second follower from IN, pulls up with twelve 14/1 um units on a decoupled VBP, and makes VCN from a replica of node B with a native level shift. The failures met on the way:
+
+* The first VBB sink (a 5/2 um device on vbn) carried 0.69 I_ref instead of 0.5 and put VBB at 0.236 V at tt. Matched 5/1 um units mirrored from a four-unit diode give I_ref/2 exactly.
+* A sink at full unit density sat 10 mV above V_DS(sat) at ff_hot. A quarter-density reference gives 59 mV of margin.
+* The first rubber diode's divider took most of the sink at ss_cold and spanned only 1.25 to 0.84 V of VDD - VCP. A 400 kOhm divider of 0.35 um poly with a 3 I_ref sink fixed it.
+* A pfet_01v8 10/5 um decoupling capacitor on VCP gave 2.0 pF at ff_hot, where its V_SG is near threshold. pfet_01v8_lvt gives 3.6 pF.
+* VBB was raised from 0.40 to 0.51 V at -40 C (chain of 7 over 38 units instead of 6 over 10), because node B's sfdr at ss_cold rose from 44.9 to 47.0 dB in working runs.
+* With contract 20/1.5 um pull-up units, 0.3 V/ns at ss_cold needed about 21 units and more than 0.3 mW. 14/1 um units on VBP halve the charge per ampere.
+* Slew at ss_cold stayed at 0.13 to 0.16 V/ns while replica chains hung on OUT; the bootstrap was moved to IN.
+* A cascode-gate diode from OUT with a 1 I_ref sink rang (drift -39 mV at ss_cold) once the follower's drain reached triode; the bootstrap's gate went to IN.
+* Native VCN followers alone had a slope of 0.84 from body effect; a matched native diode and follower cancel it.
+* Drift of 1 to 2 mV after 300 mV steps came from slow recovery of VBP and VBN; about 12 pF and 6.8 pF of MOS capacitance hold them.
+
+12 Not run
+==========
+
+No noise estimate from .noise, no core-only sine at ss_cold, no crossings outside the three corners, no headroom bench and no step of the hold loop have been run for this cut. Mismatch was run on the schematic core only (hold_error_sigma), as the limits ask.

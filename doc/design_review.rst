@@ -5,7 +5,7 @@ akisvtrackhold design review
 1 Findings
 ==========
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, and a second reading of the plan added DR-10. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that now covers it. The figures quoted are schematic simulations by ``signoff sim`` at this revision, one bench at one corner.
+The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 was found in the second cut's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures; rows DR-10 to DR-18 quote one ``signoff run`` of the second cut on the extracted sv_core, with the other blocks from their schematics, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +66,52 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - Not built. Equalising both mirror drains (shared-bias common-gate PMOS devices under the mirror) together with the NMOS cascodes is the proposed fix, and it changes the architecture, so it is reviewed before it is built.
      - track_offset bench: lambda_p share -0.75 mV tt, -2.27 mV ss_cold, +2.73 mV ff_hot, against half of the 1.5 mV budget. Open, listed as track_offset_lambda_p and track_offset_lambda_n.
+
+   * - DR-10 (second cut)
+     - The state of DR-10 after the cascoded core was built.
+     - serious
+     - Common-gate pfet_01v8_lvt devices (eight fingers of 20/0.5 um a side) on one VCP from a replica in sv_bias, under a 200/0.25 um mirror.
+     - track_offset rows: lambda_p share 0.41, -0.36 and 2.29 mV at tt, ss_cold and ff_hot; lambda_n share 0.11, -0.13 and 0.55 mV. The ff_hot lambda_p share stays open, listed.
+   * - DR-11
+     - No fixed VCN keeps Mn and Mcn saturated over the input range.
+     - serious
+     - VCN follows node B: a shift chain in sv_buffer (replica of node B from VOUT, 2 I_ref across a res_high_po and matched native followers), a floor of about 0.6 V for the core's zero-current state, and a pull-down that acts while VCN lags a falling node B.
+     - buffer bench: VCN - IN of 0.28, 0.24 and 0.35 V at 0.55 V (tt, ss_cold, ff_hot). The working margins fixture gives every Mn and Mcn at least 50 mV except McnA at ss_cold, 0.85 V (34 mV). The headroom bench is not built, listed.
+   * - DR-12
+     - A long mirror does not fit node A's headroom at ss_cold, 0.85 V.
+     - serious
+     - Mirror at 0.25 um, ten fingers of 20 um a side; the mirror's sigma share was measured on three sizes (design notes, section 8).
+     - hold_error_sigma 4.98 mV against 5 mV (30 samples, tt). Node A at 0.49 V at ss_cold, 0.85 V in the fixture.
+   * - DR-13
+     - tau_A and tau_B cannot reach 0.35 ns at ss_cold, 0.55 V by sizing alone.
+     - serious
+     - Forward body bias on VBB from a scaled V_BE less a PTAT share in sv_bias (0.51, 0.37 and 0.16 V at -40, 27 and 125 C), drawn as an isolated p-well in a deep n-well.
+     - core_tau_a on sv_core alone: 0.85, 0.93 and 0.82 ns against 0.35 ns, listed; the mismatch row sets node A's gate area. Settling at the bottom of the range is met on the core with a stand-in buffer.
+   * - DR-14
+     - A lower buffer current breaks the rising step and leaves the slope error.
+     - serious
+     - Follower drain bootstrapped by a second follower from IN; pull-up of twelve 14/1 um units on a decoupled VBP.
+     - buffer_slope -1.29, -1.46 and -1.84% (ff_hot listed), gain_error met at every corner; rising slew 0.31 V/ns at ss_cold in the buffer bench.
+   * - DR-15
+     - The hold loop's stability is not shown; at ss_cold, 0.85 V it rang with a 19 mV swing.
+     - moderate
+     - A 9 fF MIM across S5 damps the loop.
+     - The step of the hold loop is not built, listed as hold_loop_step. The stability row (track) is met.
+   * - DR-16
+     - VBP's tail after an output step made the first cut's tt settling miss.
+     - serious
+     - About 12 pF of MOS capacitance on VBP inside sv_buffer.
+     - buffer_drift 0.12 mV at tt and 0.13 mV at ff_hot against 0.2 mV.
+   * - DR-17
+     - With a 2.7 mV sigma, a 3 mV nominal hold error puts many parts outside 4 mV.
+     - serious
+     - Cascodes and a VIN decoupling capacitor take the nominal hold error to -0.44, 0.77 and -3.28 mV.
+     - hold_error met at every corner; sigma 4.98 mV. The hold error at 0.55 V and 0.85 V is not yet printed by the hold bench, listed.
+   * - DR-18
+     - The follower's gate charge couples the buffer output's transients into node B, and VCN lags a large step of node B.
+     - serious
+     - A VCN pull-down and twelve bootstrap fingers instead of twenty-five; no fix removes the coupling yet.
+     - settle bench: 1.03, 6.18 and 3.19 mV against 1 mV, listed. With a stand-in buffer the extracted core settles within 0.8 mV.
 
 2 Fixes not taken
 =================

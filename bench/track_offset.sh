@@ -1,0 +1,83 @@
+#!/bin/sh
+# ---------------------------------------------------------------------------
+# track_offset.sh   drain-voltage shares of the core's track offset
+# ---------------------------------------------------------------------------
+# The extracted netlist renumbers its devices, so lambda and gm/Id are read
+# from one Mp1 finger and one Mn2 finger of the kit, placed beside the core
+# at the core's own operating point. Their sizes must follow sv_core.spice.
+set -e
+root="$(pwd)"
+deck="$SIGNOFF_DIR/track_offset.sp"
+
+cat > "$deck" <<DECK
+track offset split into its drain-voltage shares at 0.70 V
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/cells/sv_bias.spice
+.include $root/cells/sv_buffer.spice
+
+* supplies, input and a static track phase
+Vdd    vdd   0     {vdd}
+Vin    vin   0     0.70
+Vph1   ph1   0     {vdd}
+Vph2   ph2   0     0
+
+* core with its bias and buffer
+Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb out        sv_core
+Xbias    vdd 0 vbp vcp vbn vbb                    sv_bias
+Xbuffer  vdd 0 out vbp vbn vout vcn               sv_buffer
+XCload   vout 0  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
+
+* one Mp1 finger and one Mn2 finger, set to the core's bias below
+Vpg    pg    0     1
+Vpd    pd    0     1
+XMp    pd pg vdd vdd  sky130_fd_pr__pfet_01v8      W=20  L=0.25 ad=5.8   as=5.8   pd=40.58 ps=40.58
+Vng    ng    0     0.7
+Vnd    nd    0     0.3
+Vnb    nb    0     0.3
+XMn    nd ng 0   nb   sky130_fd_pr__nfet_01v8_lvt  W=4.2 L=0.84 ad=1.218 as=1.218 pd=8.98  ps=8.98
+
+.control
+op
+let va  = v(xcore.a)
+let vyb = v(xcore.yb)
+let vg2 = v(xcore.g2)
+let vxb = v(xcore.xb)
+let vb  = v(vbb)
+let dy  = (v(xcore.ya) - v(xcore.yb))*1000
+let dx  = (v(xcore.xa) - v(xcore.xb))*1000
+let offset = (v(out) - v(vin))*1000
+let amb = (v(xcore.a) - v(out))*1000
+set dy_mv = \$&dy
+set dx_mv = \$&dx
+set offset_mv = \$&offset
+set amb_mv = \$&amb
+alter vpg dc = \$&va
+alter vpd dc = \$&vyb
+alter vng dc = \$&vg2
+alter vnd dc = \$&vxb
+alter vnb dc = \$&vb
+op
+
+* Mp1 and Mp2 see the mirror drains YB and YA, the Mn pairs see XB and XA;
+* Mn2, two of three units, closes the loop in track.
+let lambda_p = @m.xmp.msky130_fd_pr__pfet_01v8[gds]/@m.xmp.msky130_fd_pr__pfet_01v8[id]
+let lambda_n = @m.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]/@m.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
+let gm_id_n  = @m.xmn.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
+let share_p = 1.5*abs(lambda_p)*\$dy_mv/gm_id_n
+let share_n = 1.5*abs(lambda_n)*\$dx_mv/gm_id_n
+
+echo "va_minus_vb_mv = \$amb_mv"
+echo "ya_minus_yb_mv = \$dy_mv"
+echo "xa_minus_xb_mv = \$dx_mv"
+echo "offset_lambda_p_mv = \$&share_p"
+echo "offset_lambda_n_mv = \$&share_n"
+echo "track_offset_mv = \$offset_mv"
+.endc
+.end
+DECK
+
+cd "$SIGNOFF_DIR"
+ngspice -b "$deck" > track_offset.log 2>&1 || { cat track_offset.log; exit 1; }
+grep -q "^offset_lambda_n_mv" track_offset.log || { cat track_offset.log; exit 1; }
+grep -E "^[a-z_]+ = " track_offset.log

@@ -1,43 +1,45 @@
 # akisvtrackhold
 
-akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor or accelerator. It samples at 100 MS/s in SKY130 at 1.8 V and holds its sample on MOS gates alone, with no hold capacitor and no trim. Its core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S1 = S2 = S5 = 1, S3 = 3 and S4 = 2 make the clock feedthrough and the channel-length error cancel on the held gate. A pfet_01v8_lvt source follower drives the ADC's StrongARM comparator.
+akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor or accelerator. It samples at 100 MS/s in SKY130 at 1.8 V and holds its sample on MOS gates alone, with no hold capacitor and no trim. Its core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S1 = S2 = S5 = 1, S3 = 3 and S4 = 2 make the clock feedthrough cancel on the held gate. NMOS cascodes on VCN and common-gate PMOS devices on VCP give both sides of the cell equal drain voltages, so the channel-length error stays small at every corner. Mn1 to Mn4, their cascodes and the switches share an isolated p-well on VBB, whose forward bias falls with temperature and keeps the bottom of the input range fast when cold. A bootstrapped pfet_01v8_lvt source follower drives the ADC's StrongARM comparator.
 
 ```
             VDD
-             |                 +---------+
+             |                  +---------+
   CLK ---> sv_clkgen --PH1,PH2->|         |
-                               | sv_core |--OUT (node B)--> sv_buffer --> VOUT --> StrongARM pair
-  VIN ---(200 ohm in bench)--->|  SV cell|                     ^             + 100 fF cap_mim_m3_1
-                               +---------+                     |               (bench load)
-                    sv_bias (beta multiplier, start-up) --VBP--+
+                                | sv_core |--OUT (node B)--> sv_buffer --> VOUT --> StrongARM pair
+  VIN ---(200 ohm in bench)---->|  SV cell|<--VCN-----------/   ^  ^          + 100 fF cap_mim_m3_1
+                                |         |<--VCP, VBB--+       |  |            (bench load)
+                                +---------+             |       |  |
+                     sv_bias (beta multiplier, start-up)+--VBP--+  |
+                                                        +--VBN-----+
 ```
 
-The circuit is a first cut on transistors. Every block is built and simulated, the typical corner works end to end, and the layout, the behavioural model and the datasheet are not built yet.
+sv_core is drawn (layout/sv_core.tcl, 4500 um2) and every row bench simulates its extracted netlist. The clock generator, the bias and the buffer are simulated from their schematics. The behavioural model and the datasheet are not built yet.
 
 ## 1 Results
 
-The table gives each row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 125 C). Every figure is a schematic simulation of the whole track-and-hold with estimated wire loads, made by `signoff sim signoff/akisvtrackhold.toml BENCH --corner CORNER --samples 0` on this revision (the sigma row with `--samples 30`). Bold figures miss their limit and stand in signoff/pending.
+The first table gives each row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 125 C). Every figure comes from one `signoff run signoff/akisvtrackhold.toml` of this revision on the extracted sv_core, with sv_clkgen, sv_bias and sv_buffer from their schematics (the sigma row with 30 mismatch samples). Bold figures miss their limit and stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| hold_error | hold | within 4 mV | 3.04 mV | **7.28 mV** | **-5.09 mV** |
-| hold_error_sigma | hold, 30 samples | at most 5 mV | 2.72 mV | | |
-| gain_error | gain | within 3% | -2.83% | **-9.94%** | -1.91% |
-| settling, rising step | settle | within 1 mV | **-1.50 mV** | **-8.30 mV** | **-1.29 mV** |
-| settling, falling step | settle | within 1 mV | 0.99 mV | **-3.37 mV** | 0.83 mV |
-| droop at 125 C, 0.55 V | droop | within 1.5 mV | 0.51 mV | -0.38 mV | 0.45 mV |
-| droop at 125 C, 0.85 V | droop | within 1.5 mV | 0.52 mV | 0.68 mV | 0.46 mV |
-| sfdr | sfdr | at least 44 dB | 49.3 dB | **31.5 dB** | 54.8 dB |
-| power | sfdr | at most 2.2 mW | 1.38 mW | 0.96 mW | 1.88 mW |
-| function_tt, function | function | at most 5 mV | 1.59 mV | 4.12 mV | 0.75 mV |
-| stability | step | at most 10% | 0% | 0% | 0% |
-| startup_settle | startup | at most 5 us | 0 us | 0.055 us | 0 us |
-| startup_current | startup | at least 1 uA | 15.7 uA | 11.6 uA | 22.5 uA |
+| hold_error | hold | within 4 mV | -0.44 mV | 0.77 mV | -3.28 mV |
+| hold_error_sigma | hold, 30 samples | at most 5 mV | 4.98 mV | | |
+| gain_error | gain | within 3% | -1.54% | -1.70% | -2.66% |
+| settling, rising step | settle | within 1 mV | **1.03 mV** | **6.18 mV** | 0.20 mV |
+| settling, falling step | settle | within 1 mV | 0.83 mV | **-3.33 mV** | **3.19 mV** |
+| droop at 125 C, 0.55 V | droop | within 1.5 mV | **-2.74 mV** | **-3.57 mV** | **-2.45 mV** |
+| droop at 125 C, 0.85 V | droop | within 1.5 mV | -0.19 mV | 0.79 mV | -0.29 mV |
+| sfdr | sfdr | at least 44 dB | 47.2 dB | 46.9 dB | 44.4 dB |
+| power | sfdr | at most 2.2 mW | 1.64 mW | | |
+| function_tt, function | function | at most 5 mV | 1.44 mV | 2.97 mV | 3.11 mV |
+| stability | step | at most 10% | 2.2% | 0.3% | 4.8% |
+| startup_settle | startup | at most 5 us | 0 us | 2.4 us | 0 us |
+| startup_current | startup | at least 1 uA | 68.9 uA | 49.9 uA | 99.7 uA |
 | model_agreement | model | at most 1.5 mV | not built | not built | not built |
-| hold_error_2mv (stretch) | hold | within 2 mV | **3.04 mV** | **7.28 mV** | **-5.09 mV** |
+| hold_error_2mv (stretch) | hold | within 2 mV | -0.44 mV | 0.77 mV | **-3.28 mV** |
 | sfdr_model (stretch) | model | at least 54 dB | not built | not built | not built |
 
-The project's own budget rows hold each block to its share (architecture budgets), from the block benches on the same runs:
+The project's own budget rows hold each block to its share (architecture budgets), from the block benches of the same run. The track_offset split reads the extracted core's node voltages and takes lambda and gm/Id from one kit finger of Mp1 and of Mn2 set to the same operating point.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -45,21 +47,32 @@ The project's own budget rows hold each block to its share (architecture budgets
 | clkgen_nonoverlap_sampling, PH1 fall to PH2 rise | clkgen | 100 to 400 ps | 167 ps | 218 ps | 140 ps |
 | clkgen_ph1_fall | clkgen | at most 150 ps | 27 ps | 30 ps | 29 ps |
 | clkgen_track_time | clkgen | at least 4.4 ns | 4.80 ns | 4.74 ns | 4.82 ns |
-| buffer_slope | buffer | within 1.5% | **-1.59%** | **-3.00%** | **-1.57%** |
-| buffer_headroom, VOUT at 0.85 V | buffer | at most 1.60 V | 1.436 V | 1.597 V | 1.246 V |
+| buffer_slope | buffer | within 1.5% | -1.29% | -1.46% | **-1.84%** |
+| buffer_headroom, VOUT at 0.85 V | buffer | at most 1.60 V | 1.321 V | 1.525 V | 1.081 V |
+| buffer_drift, 9 ns against 19 ns after a 300 mV step | buffer | within 0.2 mV | 0.12 mV | | 0.13 mV |
 | strongarm_load_decides, both 2 mV cases | strongarm | 1 | 1 | 1 | 1 |
-| track_offset_lambda_p | track_offset | within 0.75 mV | **-0.750 mV** | **-2.27 mV** | **2.73 mV** |
-| track_offset_lambda_n | track_offset | within 0.75 mV | **-1.17 mV** | **-4.05 mV** | **4.06 mV** |
+| track_offset_lambda_p | track_offset | within 0.75 mV | 0.41 mV | -0.36 mV | **2.29 mV** |
+| track_offset_lambda_n | track_offset | within 0.75 mV | 0.11 mV | -0.13 mV | 0.55 mV |
 
-The switch_charge bench has no row: it is a design bench whose figures are in doc/design_notes.rst, section 2, and the sign-off does not run it.
+The drawn core is judged by its own configuration, `signoff run signoff/sv_core.toml`: zero DRC errors in Magic's full rules and in KLayout's deck, an LVS match in netgen, sv_core.area_um2 = 4499.8 and one row on the core alone.
 
-The two droop figures are read at 125 C at each corner's supply and process, as the row asks. The stability figure is the overshoot of a 27 mV output step; the bench prints no figure when the output moves less than 90% of its step.
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| core_tau_a, node A 63% time after a 20 mV step to 0.55 V | core_tau | at most 0.35 ns | **0.85 ns** | **0.93 ns** | **0.82 ns** |
 
-The hold error at ss_cold and ff_hot comes from the channel-length term of the track offset. Node A sits 226 mV under node B at ss_cold and 158 mV over it at ff_hot, and the track_offset bench splits the resulting offset between the PMOS mirror and the NMOS pairs (doc/design_review.rst, DR-4). The slow corner misses at the bottom of the input range, where the cell's current is about a hundredth of its value at the top.
+The switch_charge bench has no row: it is a design bench whose figures for the first cut are in doc/design_notes.rst, section 2, and the sign-off does not run it.
+
+The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop was met by the first cut and is missed since the cascoded core: the read point 4 ns into hold lies on the tail of the hold loop at the bottom of the range (doc/design_notes.rst, section 10). Settling misses because the follower's gate charge couples the buffer output's transients into node B and VCN lags a large step of node B; with a stand-in buffer the extracted core settles within 0.8 mV at every corner (doc/design_notes.rst, section 9).
 
 ## 2 Use
 
 `signoff` is a tool the project needs: it runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
+
+The core's layout is built from its Magic script into build/layout/ (never committed) with
+
+```
+make layout
+```
 
 The whole track-and-hold runs at the typical corner and prints its figures with
 
@@ -67,13 +80,13 @@ The whole track-and-hold runs at the typical corner and prints its figures with
 make sim
 ```
 
-and one bench at one corner with `make sim BENCH=hold CORNER=ss_cold`. Every bench runs and prints its figures; the target exits non-zero when a bench misses a row or fails to run, which it does at tt while settling stands in signoff/pending. The tests and the sign-off run as CI runs them with
+and one bench at one corner with `make sim BENCH=hold CORNER=ss_cold`. Every bench runs and prints its figures; the target exits non-zero when a bench misses a row or fails to run. The tests and the sign-off of both configurations (signoff/sv_core.toml, then signoff/akisvtrackhold.toml) run as CI runs them with
 
 ```
 make check
 ```
 
-CI (.ci/run) installs what it uses, calls `make check` and prints signoff/pending.
+CI (.ci/run) checks the tools it needs (ngspice, signoff, Magic, netgen, KLayout and the kit under PDK_ROOT), installs the Python packages, calls `make check` and prints signoff/pending. `make plots` redraws doc/plots/sv_core_layout.png through KLayout's Python module ($PYTHON_EXE).
 
 ## 3 Files
 
@@ -82,7 +95,8 @@ The project is laid out as follows.
 | Folder | Contents |
 |---|---|
 | cells/ | sv_core, sv_clkgen, sv_bias, sv_buffer and the top akisvtrackhold, one hand-written SPICE file each |
-| bench/ | row benches, block benches, the StrongARM load and the post scripts sfdr.py and residual.py |
-| signoff/ | the locked limits copy, the configuration and the pending list |
+| layout/ | sv_core.tcl, the Magic script of the core, and plot_layout.py, its picture |
+| bench/ | row benches, block benches, the StrongARM load, the post scripts sfdr.py and residual.py, and track_offset.sh |
+| signoff/ | the locked limits copy, the two configurations and the pending list |
 | tests/ | tests of the post scripts, their cases and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and plots |
