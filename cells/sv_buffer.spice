@@ -148,6 +148,6 @@ XMlc    VDD     floor   lift    VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={l
 * the core's cascodes then leave saturation until the track phase ends. The
 * device conducts only while VCN sits more than its threshold above node B,
 * so it is off at the shift's steady values.
-XMclamp VSS     IN      VCN     VDD     sky130_fd_pr__pfet_01v8_lvt  W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pulls VCN down within 1 ns at ff_hot
+XMclamp VSS     IN      VCN     VDD     sky130_fd_pr__pfet_01v8_lvt  W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ ff_hot falling-step error 26 mV without it, 3.2 mV with it
 
 .ends sv_buffer

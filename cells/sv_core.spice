@@ -7,15 +7,15 @@
 * ---------------------------------------------------------------------------
 * Sizes
 * ---------------------------------------------------------------------------
-.param wf  = 4.2    $ half-unit finger, W/L 5: 25 uA a unit at ss_cold, 0.55 V, 0.45 V body bias
+.param wf  = 4.2    $ half-unit finger, W/L 5: about 20 uA a unit at ss_cold, 0.55 V, 0.5 V body bias
 .param lf  = 0.84   $ 3.5 um2 a finger, NMOS share of the mismatch 2.3 mV
 .param wcn = 10     $ eight fingers a side, low V_DS(sat) for node A headroom at ss_cold, 0.85 V
 .param lcn = 0.5    $ short enough that the X pole stays under 0.05 ns
-.param wp  = 20     $ ten fingers a side, node A at 0.49 V with 0.7 mA at ss_cold, 0.85 V
+.param wp  = 20     $ ten fingers a side, node A's headroom at ss_cold, 0.85 V, with 0.7 mA a side
 .param lp  = 0.25   $ 50 um2 a side, sigma 3.7 mV at tt; at 0.3 um node A was too slow for the sfdr row
 .param wcp = 20     $ eight fingers a side, V_SG moves 0.2 V over the current range
 .param lcp = 0.5    $ gain near 35; at L = 1 um its Cgs on Y made node A ring
-.param ws  = 1      $ unit switch, G2 and G4 within 0.3 mV by the end of track at ss_cold, 0.85 V
+.param ws  = 1      $ unit switch, G4 within 0.5 mV by the end of track at ss_cold, 0.85 V
 .param ls  = 0.15
 .param wff = 2      $ about 9 fF across S5, damps the hold loop at ss_cold, 0.85 V
 .param win = 12     $ about 300 fF on VIN, takes the switches' charge at the sampling edge

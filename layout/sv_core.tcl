@@ -247,6 +247,18 @@ proc tie_gate {dev x y i side} {
     vbus m1 $sx $end $gate_y $strip
 }
 
+# contacts and met1 over a tap ring centred on x = 0
+proc ring_metal {half y1 y2} {
+    foreach y [list $y1 $y2] {
+        hbus mcon $y [expr {-$half + 0.4}] [expr {$half - 0.4}] 0.17
+        hbus m1   $y [expr {-$half - 0.2}] [expr {$half + 0.2}] 0.4
+    }
+    foreach x [list [expr {-$half}] $half] {
+        vbus mcon $x [expr {$y1 + 0.4}] [expr {$y2 - 0.4}] 0.17
+        vbus m1   $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
+    }
+}
+
 # dummy on the p-well: both strips to the outer one, and that strip to a VBB
 # tap row or ring, so that no junction of the dummy is biased
 proc dummy_to_vbb {dev x y side tap_y} {
@@ -411,13 +423,8 @@ foreach {net y} $mcp_straps {
 
 box values [grid -$nring_x]um [grid $nring_y1]um [grid $nring_x]um [grid $nring_y2]um
 sky130::nwell_draw
-foreach y [list $nring_y1 $nring_y2] {
-    hbus mcon $y [expr {-$nring_x + 0.4}] [expr {$nring_x - 0.4}] 0.17
-    hbus m1   $y [expr {-$nring_x - 0.2}] [expr {$nring_x + 0.2}] 0.4
-}
+ring_metal $nring_x $nring_y1 $nring_y2
 foreach x [list [expr {-$nring_x}] $nring_x] {
-    vbus mcon $x [expr {$nring_y1 + 0.4}] [expr {$nring_y2 - 0.4}] 0.17
-    vbus m1   $x [expr {$nring_y1 - 0.2}] [expr {$nring_y2 + 0.2}] 0.4
     foreach y [strap_ys VDD [concat $mp_straps $mcp_straps]] {
         cut via1 $x $y
     }
@@ -697,14 +704,7 @@ foreach x [list [expr {-$x_vss}] $x_vss] {
 
 box values [grid -$sub_x]um [grid $sub_y1]um [grid $sub_x]um [grid $sub_y2]um
 sky130::subconn_guard_draw
-foreach y [list $sub_y1 $sub_y2] {
-    hbus mcon $y [expr {-$sub_x + 0.4}] [expr {$sub_x - 0.4}] 0.17
-    hbus m1   $y [expr {-$sub_x - 0.2}] [expr {$sub_x + 0.2}] 0.4
-}
-foreach x [list [expr {-$sub_x}] $sub_x] {
-    vbus mcon $x [expr {$sub_y1 + 0.4}] [expr {$sub_y2 - 0.4}] 0.17
-    vbus m1   $x [expr {$sub_y1 - 0.2}] [expr {$sub_y2 + 0.2}] 0.4
-}
+ring_metal $sub_x $sub_y1 $sub_y2
 
 # ---------------------------------------------------------------------------
 # Ports
