@@ -5,7 +5,7 @@
 CONFIG  ?= signoff/akisvtrackhold.toml
 CONFIGS := signoff/sv_core.toml signoff/akisvtrackhold.toml
 CORNER  ?= tt
-BENCHES := hold gain settle droop sfdr function step startup buffer track_offset
+BENCHES := hold gain settle droop sfdr function step startup buffer track_offset headroom hold_loop
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 

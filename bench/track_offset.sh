@@ -4,10 +4,21 @@
 # ---------------------------------------------------------------------------
 # The extracted netlist renumbers its devices, so lambda and gm/Id are read
 # from one Mp1 finger and one Mn2 finger of the kit, placed beside the core
-# at the core's own operating point. Their sizes must follow sv_core.spice.
+# at the core's own operating point. Their sizes are the .param lines of
+# cells/sv_core.spice.
 set -e
 root="$(pwd)"
 deck="$SIGNOFF_DIR/track_offset.sp"
+
+# a size of cells/sv_core.spice, written into the deck as a number: the
+# extracted netlist gives literal sizes, and at L = 0.25 um, a kit bin
+# edge, a size computed from a parameter can land in the other bin
+size() {
+  v=$(sed -n "s/^\.param  *$1  *= *\([0-9.][0-9.]*\).*/\1/p" "$root/cells/sv_core.spice")
+  [ -n "$v" ] || { echo "no .param $1 in cells/sv_core.spice" >&2; exit 1; }
+  echo "$v"
+}
+wp=$(size wp); lp=$(size lp); wf=$(size wf); lf=$(size lf)
 
 cat > "$deck" <<DECK
 track offset split into its drain-voltage shares at 0.70 V
@@ -31,11 +42,11 @@ XCload   vout 0  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
 * one Mp1 finger and one Mn2 finger, set to the core's bias below
 Vpg    pg    0     1
 Vpd    pd    0     1
-XMp    pd pg vdd vdd  sky130_fd_pr__pfet_01v8      W=20  L=0.25 ad=5.8   as=5.8   pd=40.58 ps=40.58
+XMp    pd pg vdd vdd  sky130_fd_pr__pfet_01v8      W=$wp L=$lp ad={0.29*$wp} as={0.29*$wp} pd={2*($wp+0.29)} ps={2*($wp+0.29)}
 Vng    ng    0     0.7
 Vnd    nd    0     0.3
 Vnb    nb    0     0.3
-XMn    nd ng 0   nb   sky130_fd_pr__nfet_01v8_lvt  W=4.2 L=0.84 ad=1.218 as=1.218 pd=8.98  ps=8.98
+XMn    nd ng 0   nb   sky130_fd_pr__nfet_01v8_lvt  W=$wf L=$lf ad={0.29*$wf} as={0.29*$wf} pd={2*($wf+0.29)} ps={2*($wf+0.29)}
 
 .control
 op

@@ -15,7 +15,7 @@
 .param wn  = 5      ln0 = 0.9    $ native level-shift finger, longest bin for the least drain-induced lowering
 .param wst = 10     lst = 1      $ floor reference diode finger, four in parallel at I_ref
 .param wdc = 10     ldc = 10     $ decoupling capacitor finger, about 0.85 pF
-.param lsh = 31.37               $ 15.3 kOhm, 2 I_ref across it sets VCN - IN (0.24 V at tt)
+.param lsh = 26.6                $ about 13 kOhm, 2 I_ref across it sets VCN - IN; 15.3 kOhm left McnA 38 mV of headroom at ss_cold, 0.85 V
 
 * ---------------------------------------------------------------------------
 * Pull-up on VBP

@@ -7,17 +7,17 @@
 * ---------------------------------------------------------------------------
 * Sizes
 * ---------------------------------------------------------------------------
-.param wf  = 4.2    $ half-unit finger, W/L 5: about 20 uA a unit at ss_cold, 0.55 V, 0.5 V body bias
-.param lf  = 0.84   $ 3.5 um2 a finger, NMOS share of the mismatch 2.3 mV
+.param wf  = 5.5    $ half-unit finger, W/L 5: about 20 uA a unit at ss_cold, 0.55 V, 0.5 V body bias
+.param lf  = 1.1    $ 6 um2 a finger: smaller pedestal steps at the edge, droop -1.25 mV at worst against -3.3 mV at 3.5 um2
 .param wcn = 10     $ eight fingers a side, low V_DS(sat) for node A headroom at ss_cold, 0.85 V
-.param lcn = 0.5    $ short enough that the X pole stays under 0.05 ns
+.param lcn = 0.3    $ V_DS(sat) 0.10 V against 0.14 V at 0.5 um, McnA headroom at ss_cold, 0.85 V; 0.25 um broke the lambda_n share
 .param wp  = 20     $ ten fingers a side, node A's headroom at ss_cold, 0.85 V, with 0.7 mA a side
-.param lp  = 0.25   $ 50 um2 a side, sigma 3.7 mV at tt; at 0.3 um node A was too slow for the sfdr row
+.param lp  = 0.25   $ 50 um2 a side; at 0.3 um McnA lost its headroom at ss_cold, 0.85 V
 .param wcp = 20     $ eight fingers a side, V_SG moves 0.2 V over the current range
 .param lcp = 0.5    $ gain near 35; at L = 1 um its Cgs on Y made node A ring
-.param ws  = 1      $ unit switch, G4 within 0.5 mV by the end of track at ss_cold, 0.85 V
+.param ws  = 1      $ unit switch, the one width that met the function row at every corner (design notes section 4)
 .param ls  = 0.15
-.param wff = 2      $ about 9 fF across S5, damps the hold loop at ss_cold, 0.85 V
+.param wff = 2      $ about 9 fF across S5; 18 to 50 fF damped the hold loop a little and slowed settling
 .param win = 12     $ about 300 fF on VIN, takes the switches' charge at the sampling edge
 
 * ---------------------------------------------------------------------------
@@ -114,7 +114,7 @@ XS3b   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29
 XS3c   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS4a   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS4b   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
-XS5    OUT  PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS5    OUT  PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}  $ one unit: two to four damp the hold loop and cost the sfdr or the droop row
 
 * hold-loop damping
 * The capacitor lets G1 follow B above the loop's crossover, where S5 alone

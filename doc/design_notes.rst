@@ -271,7 +271,7 @@ Each attempt below was run through the settle, droop and function benches on the
      - -2.1 / -2.3 / -1.5
      - 1.8 / 2.3 / 2.3
 
-The wider unit speeds the hold loop at the bottom of the range, where one unit's gm and about 0.4 pF of node B (node X follows B through VCN) set a time constant near 1.3 ns, and meets droop at tt and ff_hot. It also raises the top current at ss_cold, takes node A's headroom there and breaks the function row, which the kept cut meets, so it was not taken. More body bias when hot gained about 0.6 mV of droop but not the row, and it would break the p-well's leakage budget, so it was not taken either. Droop was met by the first cut (0.68 mV at worst) and is now missed: the read point 4 ns into hold falls on the hold loop's tail, not on leakage (the held gates move 0.7 mV in 16 ns at tt and 125 C).
+The wider unit speeds the hold loop at the bottom of the range, where one unit's gm and about 0.4 pF of node B (node X follows B through VCN) set a time constant near 1.3 ns, and meets droop at tt and ff_hot. It also raises the top current at ss_cold, takes node A's headroom there and breaks the function row, which the kept cut meets, so it was not taken. More body bias when hot gained about 0.6 mV of droop but not the row, and it would break the p-well's leakage budget, so it was not taken either. Droop was met by the first cut (0.68 mV at worst) and is now missed: the read point 4 ns into hold falls on the hold loop's tail, not on leakage (the held gates move 0.7 mV in 16 ns at tt and 125 C). Section 12 gives the change that met it: larger Mn fingers, which shrink node B's excursion after the edge.
 
 11 Bias and buffer, second cut
 =============================
@@ -289,7 +289,164 @@ sv_bias keeps the first cut's beta multiplier and start-up and adds VBN (an nfet
 * Native VCN followers alone had a slope of 0.84 from body effect; a matched native diode and follower cancel it.
 * Drift of 1 to 2 mV after 300 mV steps came from slow recovery of VBP and VBN; about 12 pF and 6.8 pF of MOS capacitance hold them.
 
-12 Not run
+12 Headroom, the hold-loop step and the ends of the range
+========================================================
+
+Three benches were added to the second cut: headroom (command bench bench/headroom.sh), hold_loop (bench/hold_loop.spice) and the hold bench's figures at 0.55 V and 0.85 V. Figures in this section are from ``signoff sim`` on the extracted core, with the other blocks from their schematics, one bench at one corner. Each attempt ran on a working copy of the project that differs from it in the one change named; the kept cut is the project as it stands.
+
+Headroom at ss_cold, 0.85 V
+---------------------------
+
+The headroom bench holds the core in track at 0.55 V and 0.85 V, reads the nets of each stacked device, and takes V_DS(sat) from one kit finger of that device set to the same terminal voltages. Its first run missed one value: McnA at ss_cold, 0.85 V had 15 mV against 50 mV. The operating point gives the cause: node A sits at 0.50 V there (the mirror's V_SG is largest cold and at the top current), XA sits at 0.35 V under VCN, and the 0.5 um cascode's V_DS(sat) is 0.136 V, which leaves 0.155 V of V_DS 15 mV of margin. Mn4 at the same point had 95 mV, so the stack had room, but not in McnA. The attempts, on the core with 4.2/0.84 um Mn fingers, each with the layout rebuilt (DRC and LVS clean) and figures in mV at ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode (W/L um), VCN shift resistor
+     - McnA headroom, ss_cold / ff_hot
+     - Mn headroom, ss_cold / ff_hot
+     - lambda_n share at ff_hot
+     - Worst settling, tt / ss_cold / ff_hot
+   * - 10/0.5, 15.3 kOhm (before)
+     - 15 / 99
+     - 95 / 75
+     - 0.53
+     - 1.0 / 6.2 / 3.2
+   * - 10/0.35, 15.3 kOhm
+     - 29 / 107
+     - 103 / 89
+     - 0.56
+     - 1.5 / 4.6 / 3.0
+   * - 10/0.3, 15.3 kOhm
+     - 38 / 114
+     - 102 / 90
+     - 0.60
+     - 1.6 / 4.4 / 2.9
+   * - 10/0.25, 15.3 kOhm
+     - 58 / 124
+     - 96 / 88
+     - 0.82 (missed)
+     - 1.7 / 4.4 / 2.9
+   * - 10/0.3, 13.5 kOhm (kept)
+     - 55 / 132
+     - 88 / 73
+     - 0.68
+     - 2.1 / 4.6 / 2.9
+
+Wider cascodes (15 and 20 um at 0.5 um, schematic) made McnA worse, 10 and 5 mV: a lower V_GS lifts XA and takes McnA's V_DS. The shorter cascode lowers the model's V_DS(sat) (0.10 V at 0.3 um) more than it lowers V_GS, and the smaller shift lowers XA by about 30 mV at every corner, which Mn can spare. The 0.25 um cascode met the headroom on the old shift but lost gain, so the lambda_n share missed at ff_hot. This cut met every headroom value, with the thinnest at Mcp2, ff_hot, 0.55 V (52 mV). It cost 0.5 mV of settling at tt and gained 1.6 mV at ss_cold against the cut before. With the larger Mn fingers that followed (below), the shift resistor went to about 13 kOhm (26.6 um) to keep McnA at 52 mV.
+
+Hold-loop step
+--------------
+
+The hold_loop bench gives node B a 2 uA current step 10 ns into a 35 ns hold, against a twin that takes none, and reads the overshoot of the difference. At 0.55 V the response is monotonic at every corner (6.6 to 6.9 mV). At 0.85 V it overshoots 4.4% at tt, 2.3% at ff_hot and 42% at ss_cold. The waveform at ss_cold, 0.85 V (the run folder's deck with node B, G1, XB and VCN saved): B peaks at 2.72 mV 1.3 ns after the step and settles at 1.91 mV with a period near 3.5 ns, and G1 lags B by about 0.7 ns through S5. S5, one 1/0.15 um unit with 0.85 V on its source and its body on VBB, has little overdrive there, and its on-resistance with about 60 fF of G1 sits near the loop's crossover, where one unit's gm at the top current drives node B. These figures and the attempts below are on the core with 4.2/0.84 um Mn fingers (layout rebuilt each time, DRC and LVS clean):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Overshoot at ss_cold, 0.85 V
+     - What else moved
+   * - none (kept)
+     - 42%
+     - sfdr at ff_hot 44.4 dB, droop at tt -2.7 mV
+   * - S5 of two units
+     - 16.8%
+     - sfdr at ff_hot 43.96 dB (missed), droop at tt -3.0 mV
+   * - S5 of three units
+     - 7.4%
+     - sfdr at ff_hot 43.5 dB (missed), droop at tt -3.4 mV
+   * - S5 of four units
+     - 3.3%
+     - sfdr at ff_hot 43.1 dB (missed), droop at tt -3.7 mV
+   * - Cff 3 x 3 um (about 18 fF)
+     - 38%
+     - not run further
+   * - Cff 4 x 4 um (about 32 fF)
+     - 34%
+     - settling at ss_cold 11.0 mV
+   * - Cff 5 x 5 um (about 50 fF)
+     - 30%
+     - settling at ss_cold 17.2 mV
+   * - S5 of two units and Cff 4 x 4 um
+     - 16.0%
+     - settling at ss_cold 10.9 mV
+
+A wider S5 moves the loop's second pole up and damps it, but the larger switch leaves more signal-dependent charge on node B and G1 when PH2 rises, and the loop at the bottom of the range is too slow to clear it by the read point, so the ff_hot sfdr row and the droop row lose. A larger Cff adds a feedforward path round S5 but loads node B in track. Each fix trades a binding row for the project's budget row. With the larger Mn fingers kept below, G1 carries more gate and the overshoot at 0.85 V grew to 12.4% at tt and 69% at ss_cold; two S5 units then gave 1.8% and 33%, and three gave 0.1% and 18%, but both missed the droop row at ff_hot (-1.50 and -1.77 mV). S5 stays one unit, and the overshoot stands on the pending list with its best figure, 3.3% at ss_cold from a cut that misses sfdr.
+
+Droop, read from the waveform
+-----------------------------
+
+The droop run at tt and 125 C, 0.55 V, on the core with 4.2/0.84 um Mn fingers, with node B, the held gates, XB, node A, VCN and VBB saved: after PH1 falls at 35 ns, G2 and G3 step down by 21 and 29 mV and G4 by 10 mV, node A rises 12 mV over about 1.5 ns, and node B rises 26 mV to a peak near 37 ns, 12 mV above the value it ends at. From 37 to 39 ns node B falls with a time constant near 1.1 ns, and at the read point (39 ns) it is still 2.0 mV above its end value, with the output 2.6 mV above its own. The comparator's decision at 39.2 ns and its reset at 42.3 ns kick node B down by 5.6 and 2.2 mV through the follower, and the hold loop brings it back within about 1.5 ns each time. The held gates move 0.6 to 0.8 mV over the 16 ns, which through G3 + 2 G4 - 2 G2 accounts for about 0.6 mV of node B's end value, so leakage is a small part. Most of the droop figure is the tail of the excursion: the A side's current falls at the edge, node A (core_tau_a 0.79 ns at tt) follows slowly, the mirror keeps feeding node B the old current, and node B rises until the hold loop and node A catch up. A faster node A needs less mirror gate (the mismatch row) or more current (power). The steps on the held gates set the size of the excursion, and they shrink as the gates grow, which the next part uses.
+
+Larger Mn fingers against droop
+-------------------------------
+
+Each attempt below changes one size of the core, rebuilds the layout (DRC and LVS clean) and runs the droop, settle, headroom and, where listed, the mismatch benches on the extracted core. Droop is at 125 C, 0.55 V; settling is the worst of both steps; sigma is the row's 30-sample figure at 0.70 V and, in brackets, the spread of all 90 held errors of that run (three track-and-holds, each against its own mean); McnA is its headroom at ss_cold, 0.85 V. Figures are tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the cut above
+     - Droop, mV
+     - Settling, mV
+     - Sigma, mV
+     - McnA, mV
+   * - none: Mn 4.2/0.84 um, mirror 20/0.25 um fingers
+     - -2.67 / -3.34 / -2.38
+     - 2.1 / 4.6 / 2.9
+     - 5.08 (4.16)
+     - 55
+   * - mirror fingers 20/0.3 um
+     - -2.85 / -4.02 / -2.41
+     - 2.2 / 5.1 / 3.4
+     - 4.15 (3.64)
+     - 18
+   * - mirror fingers 24/0.25 um
+     - not run
+     - not run
+     - 4.15 (4.06)
+     - 69, Mcp2 at ff_hot 38
+   * - mirror fingers 24/0.3 um
+     - -3.38 / -5.31 / -2.82
+     - 2.3 / 5.5 / 4.5
+     - not run
+     - 33
+   * - Mn fingers 5.0/1.0 um
+     - -1.60 / -1.75 / -1.49
+     - 2.7 / 7.6 / 3.8
+     - 3.87 (3.75)
+     - 50
+   * - Mn fingers 5.5/1.1 um
+     - -1.23 / -1.30 / -1.22
+     - 3.5 / 9.6 / 5.2
+     - not run
+     - 48
+   * - Mn fingers 5.5/1.1 um, shift resistor 26.6 um (kept)
+     - -1.20 / -1.25 / -1.22
+     - 3.6 / 9.9 / 5.3
+     - 4.59 (4.35)
+     - 52
+   * - kept cut, shift chain at 4 I_ref (diode, sink and source doubled, resistor halved)
+     - -1.16 / -0.99 / -1.28
+     - 4.0 / 8.8 / 6.7
+     - not run
+     - 49
+
+The mismatch draws of one design do not carry over to the next (the sample-by-sample correlation between these runs was under 0.35), so each 30-sample sigma is an independent estimate that scatters by about 13%. The spreads in brackets, from 90 held errors each, lie between 3.6 and 4.4 mV for every size tried, which is within that scatter of each other: none of these sizes moves the mismatch by a measurable amount, and the row at 5 mV is met or missed by the draw. The larger Mn fingers (6 um2, W/L 5 kept) take the same switch charge on more gate, so the steps on the held gates at the edge and node B's excursion shrink, and droop is met at every corner with 0.25 mV to spare. The sfdr rows gain 1.8 dB at ff_hot (46.2 dB) and power is 1.76 mW at tt.
+
+They cost settling. The waveform of the kept cut's rising step at ss_cold (the run folder's deck with node B, the gates, XB and VCN saved) shows why: VCN rises at about 0.09 V/ns behind node B and reaches its final value only after the track phase has ended, XB ends the track phase at 0.30 V against 0.35 V settled, and G1, G3 and G4 end it 3 to 8 mV above 0.85 V. The reading is that the rising X nodes pull the large Mn gates up through their gate-drain capacitance, and the unit switches, with 0.85 V on their source at -40 C, do not pull them back before the edge. The held gates then sit 5 to 9 mV above their settled values and the held output 10 mV. Twice the shift chain's current (the last row) did not clear it, so VCN's slew is not the whole cause. Settling was missed before this change and stays on the pending list; the droop row, missed before, is met.
+
+Hold error at the ends of the range
+-----------------------------------
+
+The hold bench runs two more track-and-holds at 0.55 V and 0.85 V beside the row's 0.70 V one, each with its 20 mV pre-step from inside the range. On the kept cut the hold error at 0.55, 0.70 and 0.85 V is -0.22, -0.48 and 1.22 mV at tt, 0.64, 0.77 and 2.91 mV at ss_cold, and -1.55, -3.21 and -2.79 mV at ff_hot (``signoff sim signoff/akisvtrackhold.toml hold``, extracted core). The first version stepped the 0.55 V instance up from 0.53 V, outside the range, where at ff_hot the output followed only 0.72 of the pre-step and the bench printed no figure.
+
+A kit fact met here
+-------------------
+
+In the ff corner, a pfet_01v8 of W = 20 um and L = 0.25 um given as literal numbers and the same device given through parameters ({wp}, {lp}) evaluate differently: 29.6 uA and 14.1 uS against 27.5 uA and 10.3 uS at the same terminal voltages. The extracted netlist writes literal sizes, and a kit finger written with literal sizes gives exactly the currents of the extracted core's own device (checked at ff_hot on one Mp1 finger). The command benches therefore write the sizes of cells/sv_core.spice into their decks as numbers. The schematic core takes its sizes through parameters, so at ff_hot its mirror does not evaluate as the drawn core does; this is one reason why schematic and extracted figures differ by more than the wiring would explain. The cause inside the kit's model files was not traced.
+
+13 Not run
 ==========
 
-No noise estimate from .noise, no core-only sine at ss_cold, no crossings outside the three corners, no headroom bench and no step of the hold loop have been run for this cut. Mismatch was run on the schematic core only (hold_error_sigma), as the limits ask.
+No noise estimate from .noise, no core-only sine at ss_cold and no crossings outside the three corners have been run for this cut. Mismatch was run through the hold bench only.

@@ -5,7 +5,7 @@ akisvtrackhold design review
 1 Findings
 ==========
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 was found in the second cut's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures; rows DR-10 to DR-18 quote one ``signoff run`` of the second cut on the extracted sv_core, with the other blocks from their schematics, unless they say otherwise.
+The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 and DR-19 were found in the second cut's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures; rows DR-10 to DR-19 quote ``signoff sim`` runs of this revision of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -71,22 +71,22 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The state of DR-10 after the cascoded core was built.
      - serious
      - Common-gate pfet_01v8_lvt devices (eight fingers of 20/0.5 um a side) on one VCP from a replica in sv_bias, under a 200/0.25 um mirror.
-     - track_offset rows: lambda_p share 0.41, -0.36 and 2.29 mV at tt, ss_cold and ff_hot; lambda_n share 0.11, -0.13 and 0.55 mV. The ff_hot lambda_p share stays open, listed.
+     - track_offset rows: lambda_p share 0.40, -0.40 and 2.35 mV at tt, ss_cold and ff_hot; lambda_n share 0.14, -0.20 and 0.72 mV. The ff_hot lambda_p share stays open, listed.
    * - DR-11
      - No fixed VCN keeps Mn and Mcn saturated over the input range.
      - serious
      - VCN follows node B: a shift chain in sv_buffer (replica of node B from VOUT, 2 I_ref across a res_high_po and matched native followers), a floor of about 0.6 V for the core's zero-current state, and a pull-down that acts while VCN lags a falling node B.
-     - buffer bench: VCN - IN of 0.28, 0.24 and 0.35 V at 0.55 V (tt, ss_cold, ff_hot). The working margins fixture gives every Mn and Mcn at least 50 mV except McnA at ss_cold, 0.85 V (34 mV). The headroom bench is not built, listed.
+     - headroom bench (V_DS - V_DS(sat) from kit fingers at the extracted core's terminal voltages, 0.55 V and 0.85 V): its first run gave McnA 15 mV at ss_cold, 0.85 V; with 0.3 um cascodes and a 13 kOhm shift every device has at least 52 mV (Mn 70, McnA 52, Mp 105, Mcp 62 mV at the worst corner). Met, rows headroom_mn, headroom_mcn, headroom_mp and headroom_mcp.
    * - DR-12
      - A long mirror does not fit node A's headroom at ss_cold, 0.85 V.
      - serious
      - Mirror at 0.25 um, ten fingers of 20 um a side; the mirror's sigma share was measured on three sizes (design notes, section 8).
-     - hold_error_sigma 4.98 mV against 5 mV (30 samples, tt). Node A at 0.49 V at ss_cold, 0.85 V in the fixture.
+     - hold_error_sigma 4.59 mV against 5 mV (30 samples, tt, extracted). Mirror and Mn sizes from 3.5 to 6 um2 a finger all gave 90-sample spreads of 3.6 to 4.4 mV, so the row's 30-sample figure is met or missed by the draw (design notes, section 12).
    * - DR-13
      - tau_A and tau_B cannot reach 0.35 ns at ss_cold, 0.55 V by sizing alone.
      - serious
      - Forward body bias on VBB from a scaled V_BE less a PTAT share in sv_bias (0.51, 0.37 and 0.16 V at -40, 27 and 125 C), drawn as an isolated p-well in a deep n-well.
-     - core_tau_a on sv_core alone: 0.85, 0.93 and 0.82 ns against 0.35 ns, listed; the mismatch row sets node A's gate area. Settling at the bottom of the range is met on the core with a stand-in buffer.
+     - core_tau on sv_core alone: tau_A 0.84, 0.90 and 0.84 ns and tau_B 1.68, 1.69 and 1.80 ns against 0.35 ns, both listed; the mismatch row sets node A's gate area.
    * - DR-14
      - A lower buffer current breaks the rising step and leaves the slope error.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - DR-15
      - The hold loop's stability is not shown; at ss_cold, 0.85 V it rang with a 19 mV swing.
      - moderate
-     - A 9 fF MIM across S5 damps the loop.
-     - The step of the hold loop is not built, listed as hold_loop_step. The stability row (track) is met.
+     - A 9 fF MIM across S5. Two to four S5 units damp the loop but cost the sfdr row at ff_hot or the droop row, and a larger MIM costs settling; not taken.
+     - hold_loop bench (2 uA into node B 10 ns into a 35 ns hold, at 0.55 V and 0.85 V): monotonic at 0.55 V; at 0.85 V 12.4% at tt, 69% at ss_cold and 3.9% at ff_hot against 10%. Open, listed as hold_loop_overshoot.
    * - DR-16
      - VBP's tail after an output step made the first cut's tt settling miss.
      - serious
@@ -105,13 +105,18 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - DR-17
      - With a 2.7 mV sigma, a 3 mV nominal hold error puts many parts outside 4 mV.
      - serious
-     - Cascodes and a VIN decoupling capacitor take the nominal hold error to -0.44, 0.77 and -3.28 mV.
-     - hold_error met at every corner; sigma 4.98 mV. The hold error at 0.55 V and 0.85 V is not yet printed by the hold bench, listed.
+     - Cascodes and a VIN decoupling capacitor take the nominal hold error to -0.48, 0.77 and -3.21 mV.
+     - hold_error met at every corner; sigma 4.59 mV. The hold bench prints the hold error at 0.55 V and 0.85 V: -0.22 and 1.22 mV at tt, 0.64 and 2.91 mV at ss_cold, -1.55 and -2.79 mV at ff_hot.
    * - DR-18
      - The follower's gate charge couples the buffer output's transients into node B, and VCN lags a large step of node B.
      - serious
      - A VCN pull-down and twelve bootstrap fingers instead of twenty-five; no fix removes the coupling yet.
-     - settle bench: 1.03, 6.18 and 3.19 mV against 1 mV, listed. With a stand-in buffer the extracted core settles within 0.8 mV.
+     - settle bench: 3.6, 9.9 and 5.3 mV against 1 mV, listed; the larger Mn fingers that meet the droop row raised it from 2.1, 4.6 and 2.9 mV (design notes, section 12). With a stand-in buffer the earlier core settled within 0.8 mV.
+   * - DR-19
+     - A kit device with its sizes given through parameters does not evaluate as the same device with literal sizes: at ff_hot a 20/0.25 um pfet_01v8 finger gave 27.5 uA and 10.3 uS against 29.6 uA and 14.1 uS. The extracted netlist writes literal sizes, the schematic core parameters.
+     - moderate
+     - The command benches write the core's sizes into their decks as numbers, which reproduces the extracted core's own device exactly; the rows run on the extracted core.
+     - track_offset at ff_hot: the lambda_p share read 1.81 mV with parameter sizes and 2.35 mV with literal ones on the core with 4.2/0.84 um Mn fingers, the latter matching the extracted Mp1 finger. The cause in the model files is not traced.
 
 2 Fixes not taken
 =================

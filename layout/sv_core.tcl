@@ -6,10 +6,10 @@
 # Sizes, equal to the schematic's parameters (um)
 # ---------------------------------------------------------------------------
 
-set wf   4.2     ;# Mn1 to Mn4, one half-unit finger
-set lf   0.84
+set wf   5.5     ;# Mn1 to Mn4, one half-unit finger
+set lf   1.1
 set wcn  10      ;# Mcn pair
-set lcn  0.5
+set lcn  0.3
 set wp   20      ;# Mp1 and Mp2
 set lp   0.25
 set wcp  20      ;# Mcp pair

@@ -14,32 +14,34 @@ akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a process
                                                         +--VBN-----+
 ```
 
-sv_core is drawn (layout/sv_core.tcl, 4500 um2) and every row bench simulates its extracted netlist. The clock generator, the bias and the buffer are simulated from their schematics. The behavioural model and the datasheet are not built yet.
+sv_core is drawn (layout/sv_core.tcl, 4580 um2) and every row bench simulates its extracted netlist. The clock generator, the bias and the buffer are simulated from their schematics. The behavioural model and the datasheet are not built yet.
 
 ## 1 Results
 
-The first table gives each row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 125 C). Every figure comes from one `signoff run signoff/akisvtrackhold.toml` of this revision on the extracted sv_core, with sv_clkgen, sv_bias and sv_buffer from their schematics (the sigma row with 30 mismatch samples). Bold figures miss their limit and stand in signoff/pending.
+The first table gives each row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 125 C). Every figure is from `signoff sim signoff/akisvtrackhold.toml BENCH --corner CORNER` on this revision, one bench at one corner, on the extracted sv_core with sv_clkgen, sv_bias and sv_buffer from their schematics (the sigma row with `--samples 30`). CI's `signoff run` of the same revision runs the same fixed decks and seeds. Bold figures miss their limit and stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| hold_error | hold | within 4 mV | -0.44 mV | 0.77 mV | -3.28 mV |
-| hold_error_sigma | hold, 30 samples | at most 5 mV | 4.98 mV | | |
-| gain_error | gain | within 3% | -1.54% | -1.70% | -2.66% |
-| settling, rising step | settle | within 1 mV | **1.03 mV** | **6.18 mV** | 0.20 mV |
-| settling, falling step | settle | within 1 mV | 0.83 mV | **-3.33 mV** | **3.19 mV** |
-| droop at 125 C, 0.55 V | droop | within 1.5 mV | **-2.74 mV** | **-3.57 mV** | **-2.45 mV** |
-| droop at 125 C, 0.85 V | droop | within 1.5 mV | -0.19 mV | 0.79 mV | -0.29 mV |
-| sfdr | sfdr | at least 44 dB | 47.2 dB | 46.9 dB | 44.4 dB |
-| power | sfdr | at most 2.2 mW | 1.64 mW | | |
-| function_tt, function | function | at most 5 mV | 1.44 mV | 2.97 mV | 3.11 mV |
-| stability | step | at most 10% | 2.2% | 0.3% | 4.8% |
+| hold_error | hold | within 4 mV | -0.48 mV | 0.77 mV | -3.21 mV |
+| hold_error_sigma | hold, 30 samples | at most 5 mV | 4.59 mV | | |
+| gain_error | gain | within 3% | -1.47% | -1.77% | -2.39% |
+| settling, rising step | settle | within 1 mV | -0.23 mV | **9.94 mV** | -0.85 mV |
+| settling, falling step | settle | within 1 mV | **3.64 mV** | 0.55 mV | **5.27 mV** |
+| droop at 125 C, 0.55 V | droop | within 1.5 mV | -1.20 mV | -1.25 mV | -1.22 mV |
+| droop at 125 C, 0.85 V | droop | within 1.5 mV | -0.08 mV | 0.86 mV | -0.19 mV |
+| sfdr | sfdr | at least 44 dB | 47.5 dB | 46.8 dB | 46.2 dB |
+| power | sfdr | at most 2.2 mW | 1.76 mW | | |
+| function_tt, function | function | at most 5 mV | 2.29 mV | 2.32 mV | 3.60 mV |
+| stability | step | at most 10% | 1.4% | 0.3% | 3.7% |
 | startup_settle | startup | at most 5 us | 0 us | 2.4 us | 0 us |
 | startup_current | startup | at least 1 uA | 68.9 uA | 49.9 uA | 99.7 uA |
 | model_agreement | model | at most 1.5 mV | not built | not built | not built |
-| hold_error_2mv (stretch) | hold | within 2 mV | -0.44 mV | 0.77 mV | **-3.28 mV** |
+| hold_error_2mv (stretch) | hold | within 2 mV | -0.48 mV | 0.77 mV | **-3.21 mV** |
 | sfdr_model (stretch) | model | at least 54 dB | not built | not built | not built |
 
-The project's own budget rows hold each block to its share (architecture budgets), from the block benches of the same run. The track_offset split reads the extracted core's node voltages and takes lambda and gm/Id from one kit finger of Mp1 and of Mn2 set to the same operating point.
+The hold bench also prints the hold error at the ends of the range, for the datasheet: -0.22 mV at 0.55 V and 1.22 mV at 0.85 V at tt, 0.64 and 2.91 mV at ss_cold, and -1.55 and -2.79 mV at ff_hot. The sigma row's 30 samples scatter by about 13%; the 90 held errors of the same run (three track-and-holds) spread by 4.35 mV (doc/design_notes.rst, section 12).
+
+The project's own budget rows hold each block to its share (architecture budgets), from the block benches at this revision. The track_offset split and the headroom bench read the extracted core's node voltages and take lambda, gm/Id and V_DS(sat) from kit fingers set to the same operating point.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -47,22 +49,30 @@ The project's own budget rows hold each block to its share (architecture budgets
 | clkgen_nonoverlap_sampling, PH1 fall to PH2 rise | clkgen | 100 to 400 ps | 167 ps | 218 ps | 140 ps |
 | clkgen_ph1_fall | clkgen | at most 150 ps | 27 ps | 30 ps | 29 ps |
 | clkgen_track_time | clkgen | at least 4.4 ns | 4.80 ns | 4.74 ns | 4.82 ns |
-| buffer_slope | buffer | within 1.5% | -1.29% | -1.46% | **-1.84%** |
+| buffer_slope | buffer | within 1.5% | -1.29% | -1.49% | **-1.84%** |
 | buffer_headroom, VOUT at 0.85 V | buffer | at most 1.60 V | 1.321 V | 1.525 V | 1.081 V |
 | buffer_drift, 9 ns against 19 ns after a 300 mV step | buffer | within 0.2 mV | 0.12 mV | | 0.13 mV |
 | strongarm_load_decides, both 2 mV cases | strongarm | 1 | 1 | 1 | 1 |
-| track_offset_lambda_p | track_offset | within 0.75 mV | 0.41 mV | -0.36 mV | **2.29 mV** |
-| track_offset_lambda_n | track_offset | within 0.75 mV | 0.11 mV | -0.13 mV | 0.55 mV |
+| track_offset_lambda_p | track_offset | within 0.75 mV | 0.40 mV | -0.40 mV | **2.35 mV** |
+| track_offset_lambda_n | track_offset | within 0.75 mV | 0.14 mV | -0.20 mV | 0.72 mV |
+| headroom_mn, Mn1 to Mn4 | headroom | at least 50 mV | 87 mV | 70 mV | 71 mV |
+| headroom_mcn, McnA and McnB | headroom | at least 50 mV | 214 mV | 52 mV | 140 mV |
+| headroom_mp, Mp1 and Mp2 | headroom | at least 50 mV | 193 mV | 242 mV | 105 mV |
+| headroom_mcp, Mcp1 and Mcp2 | headroom | at least 50 mV | 268 mV | 250 mV | 62 mV |
+| hold_loop_overshoot, 2 uA into node B in hold, 0.85 V | hold_loop | at most 10% | **12.4%** | **68.8%** | 3.9% |
 
-The drawn core is judged by its own configuration, `signoff run signoff/sv_core.toml`: zero DRC errors in Magic's full rules and in KLayout's deck, an LVS match in netgen, sv_core.area_um2 = 4499.8 and one row on the core alone.
+Each headroom figure is the least of its devices at 0.55 V and 0.85 V; the hold loop's step at 0.55 V is monotonic at every corner.
+
+The drawn core is judged by its own configuration, `signoff run signoff/sv_core.toml`: zero DRC errors in Magic's full rules and in KLayout's deck, an LVS match in netgen, sv_core.area_um2 = 4580.5 and two rows on the core alone.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| core_tau_a, node A 63% time after a 20 mV step to 0.55 V | core_tau | at most 0.35 ns | **0.85 ns** | **0.93 ns** | **0.82 ns** |
+| core_tau_a, node A 63% time after a 20 mV step to 0.55 V | core_tau | at most 0.35 ns | **0.84 ns** | **0.90 ns** | **0.84 ns** |
+| core_tau_b, node B 63% time after the same step | core_tau | at most 0.35 ns | **1.68 ns** | **1.69 ns** | **1.80 ns** |
 
 The switch_charge bench has no row: it is a design bench whose figures for the first cut are in doc/design_notes.rst, section 2, and the sign-off does not run it.
 
-The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop was met by the first cut and is missed since the cascoded core: the read point 4 ns into hold lies on the tail of the hold loop at the bottom of the range (doc/design_notes.rst, section 10). Settling misses because the follower's gate charge couples the buffer output's transients into node B and VCN lags a large step of node B; with a stand-in buffer the extracted core settles within 0.8 mV at every corner (doc/design_notes.rst, section 9).
+The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop is met since the Mn fingers grew to 5.5/1.1 um, which shrinks the steps on the held gates at the sampling edge and node B's excursion after it. Settling misses because the cascodes' X nodes rise behind VCN after a step and pull the large Mn gates, which the unit switches do not restore before the edge at ss_cold, and because the follower's gate charge couples the buffer output's transients into node B (doc/design_notes.rst, sections 9 and 12). The hold loop rings at 0.85 V, where S5 has little overdrive; wider S5 damps it but costs the sfdr or droop rows (section 12).
 
 ## 2 Use
 
@@ -96,7 +106,7 @@ The project is laid out as follows.
 |---|---|
 | cells/ | sv_core, sv_clkgen, sv_bias, sv_buffer and the top akisvtrackhold, one hand-written SPICE file each |
 | layout/ | sv_core.tcl, the Magic script of the core, and plot_layout.py, its picture |
-| bench/ | row benches, block benches, the StrongARM load, the post scripts sfdr.py and residual.py, and track_offset.sh |
+| bench/ | row benches, block benches, the StrongARM load, the post scripts sfdr.py and residual.py, and the command benches track_offset.sh and headroom.sh |
 | signoff/ | the locked limits copy, the two configurations and the pending list |
 | tests/ | tests of the post scripts, their cases and the planted faults |
 | doc/ | design review table, design notes and plots |
