@@ -436,6 +436,44 @@ The mismatch draws of one design do not carry over to the next (the sample-by-sa
 
 They cost settling. The waveform of the kept cut's rising step at ss_cold (the run folder's deck with node B, the gates, XB and VCN saved) shows why: VCN rises at about 0.09 V/ns behind node B and reaches its final value only after the track phase has ended, XB ends the track phase at 0.30 V against 0.35 V settled, and G1, G3 and G4 end it 3 to 8 mV above 0.85 V. The reading is that the rising X nodes pull the large Mn gates up through their gate-drain capacitance, and the unit switches, with 0.85 V on their source at -40 C, do not pull them back before the edge. The held gates then sit 5 to 9 mV above their settled values and the held output 10 mV. Twice the shift chain's current (the last row) did not clear it, so VCN's slew is not the whole cause. Settling was missed before this change and stays on the pending list; the droop row, missed before, is met.
 
+Node A and node B time constants
+--------------------------------
+
+signoff/sv_core.toml holds core_tau_a and, new in this revision, core_tau_b, the 63% times of node A and node B after a 20 mV step down to 0.55 V in track (``signoff sim signoff/sv_core.toml core_tau``, extracted core). The waveform of the kept cut at tt (node B, node A, G1, G2, VCN and XB saved): G1 follows VIN within 0.5 ns, and node B first rises 1.6 mV, because Mn1's current falls at once while the mirror still feeds the old current, so the track loop through S3 and Mn2 lifts G2. Node B turns down only as node A rises, and reaches 63% of its move 1.68 ns after the step, against node A's 0.84 ns. Node B's time is therefore node A's and then its own loop's. The working copies of this section, run through the same bench, give (ns, tt / ss_cold / ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - tau_A
+     - tau_B
+   * - Mn 4.2/0.84 um, mirror 20/0.25 um, one S5 unit
+     - 0.79 / 0.86 / 0.77
+     - 1.67 / 1.74 / 1.75
+   * - same, two S5 units
+     - 0.79 / 0.86 / 0.77
+     - 1.68 / 1.74 / 1.75
+   * - same, Cff 4 x 4 um
+     - 0.80 / 0.87 / 0.77
+     - 1.71 / 1.79 / 1.78
+   * - same, mirror 20/0.3 um
+     - 0.83 / 0.91 / 0.79
+     - 1.73 / 1.81 / 1.79
+   * - same, mirror 24/0.25 um
+     - 0.84 / 0.92 / 0.83
+     - 1.77 / 1.83 / 1.84
+   * - Mn 5.0/1.0 um
+     - 0.81 / 0.88 / 0.80
+     - 1.66 / 1.71 / 1.75
+   * - Mn 5.5/1.1 um, shift 26.6 um (kept)
+     - 0.84 / 0.90 / 0.84
+     - 1.68 / 1.69 / 1.80
+   * - kept, two S5 units
+     - 0.84 / 0.90 / 0.84
+     - 1.69 / 1.69 / 1.81
+
+None of these moves either figure by more than 0.1 ns: node A is set by the mirror's gate (about 0.9 pF for 200/0.25 um a side, estimated from its area) on the diode's gm, and node B waits for node A. The budget of 0.35 ns needs a mirror of a fraction of that gate, which sections 9 and 10 show costs the mismatch row, or several times the current. Both rows stay on the pending list with their best figures, 0.77 ns and 1.66 ns.
+
 Hold error at the ends of the range
 -----------------------------------
 
