@@ -432,7 +432,7 @@ Each attempt below changes one size of the core, rebuilds the layout (DRC and LV
      - not run
      - 49
 
-The mismatch draws of one design do not carry over to the next (the sample-by-sample correlation between these runs was under 0.35), so each 30-sample sigma is an independent estimate that scatters by about 13%. The spreads in brackets, from 90 held errors each, lie between 3.6 and 4.4 mV for every size tried, which is within that scatter of each other: none of these sizes moves the mismatch by a measurable amount, and the row at 5 mV is met or missed by the draw. The larger Mn fingers (6 um2, W/L 5 kept) take the same switch charge on more gate, so the steps on the held gates at the edge and node B's excursion shrink, and droop is met at every corner with 0.25 mV to spare. The sfdr rows gain 1.8 dB at ff_hot (46.2 dB) and power is 1.76 mW at tt.
+The 20/0.3 um mirror also brought the lambda_p share at ff_hot from 2.30 to 1.23 mV and the hold error there from -3.41 to -2.15 mV, but it took McnA's headroom at ss_cold, 0.85 V (18 mV) and cost droop, so it was not kept. The mismatch draws of one design do not carry over to the next (the sample-by-sample correlation between these runs was under 0.35), so each 30-sample sigma is an independent estimate that scatters by about 13%. The spreads in brackets, from 90 held errors each, lie between 3.6 and 4.4 mV for every size tried, which is within that scatter of each other: none of these sizes moves the mismatch by a measurable amount, and the row at 5 mV is met or missed by the draw. The larger Mn fingers (6 um2, W/L 5 kept) take the same switch charge on more gate, so the steps on the held gates at the edge and node B's excursion shrink, and droop is met at every corner with 0.25 mV to spare. The sfdr rows gain 1.8 dB at ff_hot (46.2 dB) and power is 1.76 mW at tt.
 
 They cost settling. The waveform of the kept cut's rising step at ss_cold (the run folder's deck with node B, the gates, XB and VCN saved) shows why: VCN rises at about 0.09 V/ns behind node B and reaches its final value only after the track phase has ended, XB ends the track phase at 0.30 V against 0.35 V settled, and G1, G3 and G4 end it 3 to 8 mV above 0.85 V. The reading is that the rising X nodes pull the large Mn gates up through their gate-drain capacitance, and the unit switches, with 0.85 V on their source at -40 C, do not pull them back before the edge. The held gates then sit 5 to 9 mV above their settled values and the held output 10 mV. Twice the shift chain's current (the last row) did not clear it, so VCN's slew is not the whole cause. Settling was missed before this change and stays on the pending list; the droop row, missed before, is met.
 
