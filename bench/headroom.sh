@@ -12,15 +12,7 @@ set -e
 root="$(pwd)"
 deck="$SIGNOFF_DIR/headroom.sp"
 
-# a size of cells/sv_core.spice, written into the deck as a number: the
-# extracted netlist gives literal sizes, and at L = 0.25 um, a kit bin
-# edge, a size computed from a parameter can land in the other bin
-size() {
-  v=$(sed -n "s/^\.param  *$1  *= *\([0-9.][0-9.]*\).*/\1/p" "$root/cells/sv_core.spice")
-  [ -n "$v" ] || { echo "no .param $1 in cells/sv_core.spice" >&2; exit 1; }
-  echo "$v"
-}
-
+. "$root/bench/core_track.sh"
 for n in wf lf wcn lcn wp lp wcp lcp; do size $n > /dev/null; done
 
 # one replica finger: NAME MODEL W L, W and L named as in sv_core.spice
@@ -65,24 +57,8 @@ mcp2:xcore.a:vcp:xcore.ya:vdd
 mcp1:out:vcp:xcore.yb:vdd"
 
 {
+core_in_track "stacked-device headroom of the core in track at 0.55 V and 0.85 V" 0.55
 cat <<DECK
-stacked-device headroom of the core in track at 0.55 V and 0.85 V
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/cells/sv_bias.spice
-.include $root/cells/sv_buffer.spice
-
-* supplies, input and a static track phase
-Vdd    vdd   0     {vdd}
-Vin    vin   0     0.55
-Vph1   ph1   0     {vdd}
-Vph2   ph2   0     0
-
-* core with its bias and buffer
-Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb out        sv_core
-Xbias    vdd 0 vbp vcp vbn vbb                    sv_bias
-Xbuffer  vdd 0 out vbp vbn vout vcn               sv_buffer
-XCload   vout 0  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
 
 * one kit finger of each device, its terminals set from the core below
 DECK

@@ -10,34 +10,12 @@ set -e
 root="$(pwd)"
 deck="$SIGNOFF_DIR/track_offset.sp"
 
-# a size of cells/sv_core.spice, written into the deck as a number: the
-# extracted netlist gives literal sizes, and at L = 0.25 um, a kit bin
-# edge, a size computed from a parameter can land in the other bin
-size() {
-  v=$(sed -n "s/^\.param  *$1  *= *\([0-9.][0-9.]*\).*/\1/p" "$root/cells/sv_core.spice")
-  [ -n "$v" ] || { echo "no .param $1 in cells/sv_core.spice" >&2; exit 1; }
-  echo "$v"
-}
+. "$root/bench/core_track.sh"
 wp=$(size wp); lp=$(size lp); wf=$(size wf); lf=$(size lf)
 
-cat > "$deck" <<DECK
-track offset split into its drain-voltage shares at 0.70 V
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/cells/sv_bias.spice
-.include $root/cells/sv_buffer.spice
-
-* supplies, input and a static track phase
-Vdd    vdd   0     {vdd}
-Vin    vin   0     0.70
-Vph1   ph1   0     {vdd}
-Vph2   ph2   0     0
-
-* core with its bias and buffer
-Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb out        sv_core
-Xbias    vdd 0 vbp vcp vbn vbb                    sv_bias
-Xbuffer  vdd 0 out vbp vbn vout vcn               sv_buffer
-XCload   vout 0  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
+{
+core_in_track "track offset split into its drain-voltage shares at 0.70 V" 0.70
+cat <<DECK
 
 * one Mp1 finger and one Mn2 finger, set to the core's bias below
 Vpg    pg    0     1
@@ -87,6 +65,7 @@ echo "track_offset_mv = \$offset_mv"
 .endc
 .end
 DECK
+} > "$deck"
 
 cd "$SIGNOFF_DIR"
 ngspice -b "$deck" > track_offset.log 2>&1 || { cat track_offset.log; exit 1; }

@@ -25,7 +25,8 @@ def run_bench(tmp_path, bench, sizes=CASES / "core_sizes.spice"):
     shutil.copy(sizes, tmp_path / "cells" / "sv_core.spice")
     for cell in ("sv_bias.spice", "sv_buffer.spice"):
         (tmp_path / "cells" / cell).write_text("* empty\n")
-    shutil.copy(ROOT / "bench" / bench, tmp_path / "bench" / bench)
+    for script in (bench, "core_track.sh"):
+        shutil.copy(ROOT / "bench" / script, tmp_path / "bench" / script)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"),
                SIGNOFF_HEADER=str(tmp_path / "no_header.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "no_netlist.spice"))

@@ -106,7 +106,7 @@ The project is laid out as follows.
 |---|---|
 | cells/ | sv_core, sv_clkgen, sv_bias, sv_buffer and the top akisvtrackhold, one hand-written SPICE file each |
 | layout/ | sv_core.tcl, the Magic script of the core, and plot_layout.py, its picture |
-| bench/ | row benches, block benches, the StrongARM load, the post scripts sfdr.py and residual.py, and the command benches track_offset.sh and headroom.sh |
+| bench/ | row benches, block benches, the StrongARM load, the post scripts sfdr.py and residual.py, and the command benches track_offset.sh and headroom.sh with their shared core_track.sh |
 | signoff/ | the locked limits copy, the two configurations and the pending list |
 | tests/ | tests of the post scripts, their cases and the planted faults |
 | doc/ | design review table, design notes and plots |
