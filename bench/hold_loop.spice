@@ -3,8 +3,8 @@ hold-loop step in extended holds at 0.55 V and 0.85 V
 * hold_loop.spice   current step into node B while S5 closes the hold loop
 * ---------------------------------------------------------------------------
 * Two track-and-holds at each level sample the same input and then hold
-* for 35 ns. Ten ns into the hold one of them takes a 2 uA current step into
-* node B (the core's OUT). The difference of the two node B voltages is the
+* for the last 33 ns of the run. Ten ns into the hold one of them takes a
+* 2 uA current step into node B (the core's OUT). The difference of the two node B voltages is the
 * hold loop's step response, with droop and the sampling transient removed.
 * ngspice joins a flattened inner node such as xs55.out to the top-level
 * element that names it, which is how the step reaches node B.

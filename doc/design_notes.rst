@@ -338,7 +338,7 @@ Wider cascodes (15 and 20 um at 0.5 um, schematic) made McnA worse, 10 and 5 mV:
 Hold-loop step
 --------------
 
-The hold_loop bench gives node B a 2 uA current step 10 ns into a 35 ns hold, against a twin that takes none, and reads the overshoot of the difference. At 0.55 V the response is monotonic at every corner (6.6 to 6.9 mV). At 0.85 V it overshoots 4.4% at tt, 2.3% at ff_hot and 42% at ss_cold. The waveform at ss_cold, 0.85 V (the run folder's deck with node B, G1, XB and VCN saved): B peaks at 2.72 mV 1.3 ns after the step and settles at 1.91 mV with a period near 3.5 ns, and G1 lags B by about 0.7 ns through S5. S5, one 1/0.15 um unit with 0.85 V on its source and its body on VBB, has little overdrive there, and its on-resistance with about 60 fF of G1 sits near the loop's crossover, where one unit's gm at the top current drives node B. These figures and the attempts below are on the core with 4.2/0.84 um Mn fingers (layout rebuilt each time, DRC and LVS clean):
+The hold_loop bench gives node B a 2 uA current step 10 ns into a 33 ns hold, against a twin that takes none, and reads the overshoot of the difference. At 0.55 V the response is monotonic at every corner (6.6 to 6.9 mV). At 0.85 V it overshoots 4.4% at tt, 2.3% at ff_hot and 42% at ss_cold. The waveform at ss_cold, 0.85 V (the run folder's deck with node B, G1, XB and VCN saved): B peaks at 2.72 mV 1.3 ns after the step and settles at 1.91 mV with a period near 3.5 ns, and G1 lags B by about 0.7 ns through S5. S5, one 1/0.15 um unit with 0.85 V on its source and its body on VBB, has little overdrive there, and its on-resistance with about 60 fF of G1 sits near the loop's crossover, where one unit's gm at the top current drives node B. These figures and the attempts below are on the core with 4.2/0.84 um Mn fingers (layout rebuilt each time, DRC and LVS clean):
 
 .. list-table::
    :header-rows: 1

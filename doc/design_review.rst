@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The hold loop's stability is not shown; at ss_cold, 0.85 V it rang with a 19 mV swing.
      - moderate
      - A 9 fF MIM across S5. Two to four S5 units damp the loop but cost the sfdr row at ff_hot or the droop row, and a larger MIM costs settling; not taken.
-     - hold_loop bench (2 uA into node B 10 ns into a 35 ns hold, at 0.55 V and 0.85 V): monotonic at 0.55 V; at 0.85 V 12.4% at tt, 69% at ss_cold and 3.9% at ff_hot against 10%. Open, listed as hold_loop_overshoot.
+     - hold_loop bench (2 uA into node B 10 ns into a 33 ns hold, at 0.55 V and 0.85 V): monotonic at 0.55 V; at 0.85 V 12.4% at tt, 69% at ss_cold and 3.9% at ff_hot against 10%. Open, listed as hold_loop_overshoot.
    * - DR-16
      - VBP's tail after an output step made the first cut's tt settling miss.
      - serious
