@@ -5,11 +5,11 @@
 CONFIG  ?= signoff/akisvtrackhold.toml
 CONFIGS := signoff/sv_core.toml signoff/akisvtrackhold.toml
 CORNER  ?= tt
-BENCHES := hold gain settle droop sfdr function step startup buffer track_offset headroom hold_loop
+BENCHES := hold gain settle droop sfdr function step startup buffer track_offset headroom hold_loop model noise
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
 
-.PHONY: sim test signoff check layout plots
+.PHONY: sim test model signoff check layout plots crossings
 
 # one corner, no mismatch samples; every bench runs and prints its figures,
 # and the target fails at the end if any bench missed a row or did not run
@@ -27,7 +27,19 @@ signoff: layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test model signoff
+
+# behavioural model and its self-test, on the test case's parameters
+model:
+	mkdir -p build/model
+	iverilog -g2012 -I tests/cases -o build/model/sv_trackhold_test.vvp \
+	  model/sv_trackhold.sv model/sv_trackhold_test.sv
+	vvp -n build/model/sv_trackhold_test.vvp
+
+# block benches at the six crossings, outside CI; missed limits are
+# recorded in doc/crossings.rst, and only a failed run fails the target
+crossings: layout
+	$(PYTHON) bench/crossings.py
 
 # drawn SV core; Magic exits 0 on a script error, so the GDS is checked
 layout:

@@ -37,11 +37,11 @@ def read_samples(path):
     return numpy.array(values)
 
 
-def sfdr_db(samples, cycles=CYCLES, amplitude=AMPLITUDE_V):
+def sfdr_db(samples, cycles=CYCLES, amplitude=AMPLITUDE_V, size=SAMPLES):
     """Carrier over the largest other bin, in dB, for a coherent record."""
     samples = numpy.asarray(samples, dtype=float)
-    if samples.size != SAMPLES:
-        raise MeasurementError(f"{samples.size} samples, {SAMPLES} expected")
+    if samples.size != size:
+        raise MeasurementError(f"{samples.size} samples, {size} expected")
     if not numpy.all(numpy.isfinite(samples)):
         raise MeasurementError("a sample is not finite")
 

@@ -84,3 +84,26 @@ def test_script_exit_codes(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
     assert run.returncode == 0
     assert float(run.stdout.split("=")[1]) == pytest.approx(55, abs=0.05)
+
+
+# the model bench's 4096-sample record at 65/4096 of fs
+def long_tone(cycles, harmonics):
+    phase = 2 * numpy.pi * cycles * numpy.arange(4096) / 4096 + 0.2
+    signal = 1.35 + 0.15 * numpy.sin(phase)
+    for order, level_dbc in harmonics.items():
+        signal += 0.15 * 10 ** (level_dbc / 20) * numpy.sin(order * phase + 0.7)
+    return signal
+
+
+def test_long_record_planted_harmonics():
+    samples = long_tone(65, {2: -71, 3: -63})
+    assert sfdr.sfdr_db(samples, cycles=65, size=4096) == pytest.approx(63, abs=0.05)
+    samples = long_tone(65, {2: -63, 3: -71})
+    assert sfdr.sfdr_db(samples, cycles=65, size=4096) == pytest.approx(63, abs=0.05)
+
+
+def test_long_record_wrong_bin_or_length_fails():
+    with pytest.raises(sfdr.MeasurementError):
+        sfdr.sfdr_db(long_tone(64, {}), cycles=65, size=4096)
+    with pytest.raises(sfdr.MeasurementError):
+        sfdr.sfdr_db(long_tone(65, {})[:4095], cycles=65, size=4096)
