@@ -48,6 +48,7 @@ layout:
 	  layout/sv_core.tcl < /dev/null
 	test -s build/layout/sv_core.gds
 
-# layout picture for the documents, from the built GDS
+# layout picture and the datasheet plots, from fresh tt runs on the extracted core
 plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON) doc/plots/make_plots.py
