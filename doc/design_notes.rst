@@ -484,7 +484,44 @@ A kit fact met here
 
 In the ff corner, a pfet_01v8 of W = 20 um and L = 0.25 um given as literal numbers and the same device given through parameters ({wp}, {lp}) evaluate differently: 29.6 uA and 14.1 uS against 27.5 uA and 10.3 uS at the same terminal voltages. The extracted netlist writes literal sizes, and a kit finger written with literal sizes gives exactly the currents of the extracted core's own device (checked at ff_hot on one Mp1 finger). The command benches therefore write the sizes of cells/sv_core.spice into their decks as numbers. The schematic core takes its sizes through parameters, so at ff_hot its mirror does not evaluate as the drawn core does; this is one reason why schematic and extracted figures differ by more than the wiring would explain. The cause inside the kit's model files was not traced.
 
-13 Not run
+13 Behavioural model
+====================
+
+The model bench (model/characterise.py, ``signoff sim signoff/akisvtrackhold.toml model``) characterises the whole track-and-hold on the extracted core and compares model/sv_trackhold.sv with it over a 32-period ramp from 0.55 to 0.85 V. The first version of the model took the four parameters named for it: offset, pedestal and a cubic from seven DC levels, a time constant from the 300 mV steps, and the droop rate. At tt the model's held samples fell 1.45 to 2.84 mV under the transistors' over the ramp, most at the bottom of the range, against 1.5 mV.
+
+The cause is the cell's acquisition lead (DR-2). A DC twin at the first sampled input and the ramping track-and-hold were compared at the sampling edge at 35.05 ns. G3 and G4 follow VIN through their switches within 0.1 mV, but G2 samples node B, which lags a ramp of 0.94 mV/ns by about 1.5 ns in track. G2 was held 1.12 mV lower than the twin's, and since the held value goes as G3 + 2 G4 - 2 G2, node B came back 2.5 mV higher than the twin's, as if the input had been sampled 1 to 2.5 ns after the edge. A model characterised at DC alone cannot see this.
+
+The fix puts the lead into the model. Three slow ramps at 1.5 mV/ns (the full-scale sine's largest slope) pass 0.60, 0.70 and 0.80 V at the CLK edge, and each held output, set against the DC transfer, gives the lead at that level. The model samples its tracked input plus the lead times the input's slope, with the lead linear in the level. The agreement then became 0.43, 0.44 and 0.38 mV at tt, ss_cold and ff_hot. The following table lists the lead measured from the CLK edge at the three levels (``signoff sim signoff/akisvtrackhold.toml model --corner CORNER``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.60 V
+     - 0.70 V
+     - 0.80 V
+     - Fitted slope
+   * - tt
+     - 1.90 ns
+     - 1.28 ns
+     - 0.90 ns
+     - -4.99 ns/V
+   * - ss_cold
+     - 1.85 ns
+     - 1.11 ns
+     - 0.78 ns
+     - -5.35 ns/V
+   * - ff_hot
+     - 2.19 ns
+     - 1.63 ns
+     - 1.23 ns
+     - -4.81 ns/V
+
+With the lead the model's 4096-sample SFDR fell from 56.1 dB (static cubic alone) to 48.0, 47.9 and 46.5 dB, against 47.5, 46.8 and 46.2 dB from the transistors' 64 samples at 1/64 of fs. Both are set by the second harmonic that the varying lead makes, so the sfdr_model stretch row misses by the same cause as DR-2 and stays on the pending list. The lead is not linear in the level (its drop from 0.60 to 0.70 V is 1.4 to 2.2 times its drop from 0.70 to 0.80 V), which the model's linear lead leaves out; the agreement of about 0.4 mV includes it.
+
+The model pedestal row holds the characterised pedestal within the hold error row's 4 mV. A planted fault (tests/faults/s3_unit_on_g3.patch) draws one S3 unit onto G3 and moves the pedestal at ss_cold from 0.79 to -11.8 mV, while the model still agrees within 0.26 mV, because the model is characterised from the faulty circuit.
+
+14 Not run
 ==========
 
-No noise estimate from .noise, no core-only sine at ss_cold and no crossings outside the three corners have been run for this cut. Mismatch was run through the hold bench only.
+No core-only sine at ss_cold has been run for this cut, and mismatch was run through the hold bench only. The model is characterised at the three sign-off corners without mismatch. The noise estimate (bench/noise.spice) and the crossings (doc/crossings.rst) are described in the datasheet.

@@ -5,7 +5,7 @@ akisvtrackhold design review
 1 Findings
 ==========
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 and DR-19 were found in the second cut's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures; rows DR-10 to DR-19 quote ``signoff sim`` runs of this revision of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
+The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 to DR-20 were found in the second cut's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures, except the state of DR-2, which is from this revision's model and sfdr benches; rows DR-10 to DR-20 quote ``signoff sim`` runs of this revision of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - DR-2
      - The acquisition lead 3 tau_A + 2 tau_B - tau_G1 varies with the signal and sets HD2.
      - serious
-     - Locked tone moved to 1/64 of fs. The 0.8 ns lead-variation budget is not yet shown.
-     - sfdr bench at every corner: 49.3 dB tt, 54.8 dB ff_hot, 31.5 dB ss_cold. The core-only sine at ss_cold was not run. Open, listed under sfdr.
+     - Locked tone moved to 1/64 of fs. The lead is measured by the model bench and carried by the model.
+     - model bench: lead from the CLK edge 1.90, 1.28 and 0.90 ns at 0.60, 0.70 and 0.80 V at tt (1.85 to 0.78 ns at ss_cold, 2.19 to 1.23 ns at ff_hot), a fitted variation of 1.44 to 1.60 ns over 0.55 to 0.85 V. sfdr row met, 47.5, 46.8 and 46.2 dB; 31.3 dB at 7/64 of fs at tt (doc/plots/sfdr_7_64.png); sfdr_model stretch row missed, 48.0, 47.9 and 46.5 dB. The core-only sine at ss_cold was not run.
    * - DR-3
      - Settling residues on node A (three times) and G2 (twice) multiply at ss_cold, VIN = 0.55 V.
      - serious
@@ -117,6 +117,11 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - moderate
      - The command benches write the core's sizes into their decks as numbers, which reproduces the extracted core's own device exactly; the rows run on the extracted core.
      - track_offset at ff_hot: the lambda_p share read 1.81 mV with parameter sizes and 2.35 mV with literal ones on the core with 4.2/0.84 um Mn fingers, the latter matching the extracted Mp1 finger. The cause in the model files is not traced.
+   * - DR-20
+     - A behavioural model characterised at DC alone misses the acquisition lead: over the 32-period ramp at tt its held samples fell up to 2.84 mV under the transistors'.
+     - serious
+     - The model bench measures the lead from three slow ramps, and the model samples its tracked input plus the lead times the input's slope.
+     - model bench: agreement 0.43, 0.44 and 0.38 mV at tt, ss_cold and ff_hot against 1.5 mV (design notes, section 13).
 
 2 Fixes not taken
 =================

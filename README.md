@@ -14,11 +14,13 @@ akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a process
                                                         +--VBN-----+
 ```
 
-sv_core is drawn (layout/sv_core.tcl, 4580 um2) and every row bench simulates its extracted netlist. The clock generator, the bias and the buffer are simulated from their schematics. The behavioural model and the datasheet are not built yet.
+sv_core is drawn (layout/sv_core.tcl, 4580 um2) and every row bench simulates its extracted netlist. The clock generator, the bias and the buffer are simulated from their schematics. A timed real-number SystemVerilog model (model/sv_trackhold.sv), characterised from the transistors at each corner, carries the long-record SFDR. The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row by corner, the model's parameters, the noise estimate and the crossings.
+
+There is no synthesised logic in this IP: the only clocked circuit, the clock generator, is drawn at transistor level, so there is no OpenROAD flow and no logic fault.
 
 ## 1 Results
 
-The first table gives each row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 125 C). Every figure is from `signoff sim signoff/akisvtrackhold.toml BENCH --corner CORNER` on this revision, one bench at one corner, on the extracted sv_core with sv_clkgen, sv_bias and sv_buffer from their schematics (the sigma row with `--samples 30`). CI's `signoff run` of the same revision runs the same fixed decks and seeds. Bold figures miss their limit and stand in signoff/pending.
+The first table gives each row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 125 C). Every figure is from CI's sign-off of this revision (`signoff run` on each configuration), on the extracted sv_core with sv_clkgen, sv_bias and sv_buffer from their schematics; the sigma row is its fixed-seed run of 30 samples. The model rows are on the behavioural model, characterised from the same extracted core at each corner. Bold figures miss their limit and stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -35,9 +37,9 @@ The first table gives each row of the specification at the three sign-off corner
 | stability | step | at most 10% | 1.4% | 0.3% | 3.7% |
 | startup_settle | startup | at most 5 us | 0 us | 2.4 us | 0 us |
 | startup_current | startup | at least 1 uA | 68.9 uA | 49.9 uA | 99.7 uA |
-| model_agreement | model | at most 1.5 mV | not built | not built | not built |
+| model_agreement | model | at most 1.5 mV | 0.43 mV | 0.44 mV | 0.38 mV |
 | hold_error_2mv (stretch) | hold | within 2 mV | -0.48 mV | 0.77 mV | **-3.21 mV** |
-| sfdr_model (stretch) | model | at least 54 dB | not built | not built | not built |
+| sfdr_model (stretch) | model | at least 54 dB | **48.0 dB** | **47.9 dB** | **46.5 dB** |
 
 The hold bench also prints the hold error at the ends of the range, for the datasheet: -0.22 mV at 0.55 V and 1.22 mV at 0.85 V at tt, 0.64 and 2.91 mV at ss_cold, and -1.55 and -2.79 mV at ff_hot. The sigma row's 30 samples scatter by about 13%; the 90 held errors of the same run (three track-and-holds) spread by 4.35 mV (doc/design_notes.rst, section 12).
 
@@ -60,8 +62,9 @@ The project's own budget rows hold each block to its share (architecture budgets
 | headroom_mp, Mp1 and Mp2 | headroom | at least 50 mV | 193 mV | 242 mV | 105 mV |
 | headroom_mcp, Mcp1 and Mcp2 | headroom | at least 50 mV | 268 mV | 250 mV | 62 mV |
 | hold_loop_overshoot, 2 uA into node B in hold, 0.85 V | hold_loop | at most 10% | **12.4%** | **68.8%** | 3.9% |
+| model_pedestal, the model's step at the sampling edge at 0.70 V | model | within 4 mV | -0.46 mV | 0.79 mV | -3.17 mV |
 
-Each headroom figure is the least of its devices at 0.55 V and 0.85 V; the hold loop's step at 0.55 V is monotonic at every corner.
+Each headroom figure is the least of its devices at 0.55 V and 0.85 V; the hold loop's step at 0.55 V is monotonic at every corner. The model misses the 54 dB stretch row for the reason that the transistors' sfdr row sits near 47 dB: the cell's acquisition lead falls from about 1.9 ns at 0.60 V to about 1 ns at 0.80 V, and its variation makes a second harmonic of -46.5 to -48 dBc (doc/design_notes.rst, section 13).
 
 The drawn core is judged by its own configuration, `signoff run signoff/sv_core.toml`: zero DRC errors in Magic's full rules and in KLayout's deck, an LVS match in netgen, sv_core.area_um2 = 4580.5 and two rows on the core alone.
 
@@ -96,7 +99,9 @@ and one bench at one corner with `make sim BENCH=hold CORNER=ss_cold`. Every ben
 make check
 ```
 
-CI (.ci/run) checks the tools it needs (ngspice, signoff, Magic, netgen, KLayout and the kit under PDK_ROOT), installs the Python packages, calls `make check` and prints signoff/pending. `make plots` redraws doc/plots/sv_core_layout.png through KLayout's Python module ($PYTHON_EXE).
+`make model` compiles the behavioural model with Icarus Verilog and runs its self-test on the parameters in tests/cases/; the model bench compiles it again for each corner with the parameters that it fits.
+
+CI (.ci/run) checks the tools it needs (ngspice, Icarus Verilog, signoff, Magic, netgen, KLayout and the kit under PDK_ROOT), installs the Python packages (numpy, pytest and matplotlib), calls `make check` and prints signoff/pending. Two more targets stay outside CI. `make plots` redraws doc/plots/sv_core_layout.png through KLayout's Python module ($PYTHON_EXE) and the datasheet's plots from fresh tt runs of the benches in bench/plots/plots.toml and of the sfdr and model benches (about 7 minutes). `make crossings` runs each block's shortest bench at six crossings of the ranges and writes doc/crossings.rst, misses included (about 7 minutes).
 
 ## 3 Files
 
@@ -106,7 +111,8 @@ The project is laid out as follows.
 |---|---|
 | cells/ | sv_core, sv_clkgen, sv_bias, sv_buffer and the top akisvtrackhold, one hand-written SPICE file each |
 | layout/ | sv_core.tcl, the Magic script of the core, and plot_layout.py, its picture |
-| bench/ | row benches, block benches, the StrongARM load, the post scripts sfdr.py and residual.py, and the command benches track_offset.sh and headroom.sh with their shared core_track.sh |
+| model/ | the behavioural model sv_trackhold.sv, its self-test, its ramp and sine bench, and characterise.py, the model bench that fits it from the transistors |
+| bench/ | row benches, block benches (noise.spice among them), the StrongARM load, the post scripts sfdr.py and residual.py, the command benches track_offset.sh and headroom.sh with their shared core_track.sh, crossings.py, and the plot decks in plots/ |
 | signoff/ | the locked limits copy, the two configurations and the pending list |
-| tests/ | tests of the post scripts, their cases and the planted faults |
-| doc/ | design review table, design notes and plots |
+| tests/ | tests of the post scripts, the model and its fits, the crossings and plot scripts, their cases and the planted faults |
+| doc/ | datasheet, design review table, design notes, the crossings run (generated by bench/crossings.py) and the plots with make_plots.py |
