@@ -33,7 +33,7 @@ check: test model signoff
 model:
 	mkdir -p build/model
 	iverilog -g2012 -I tests/cases -o build/model/sv_trackhold_test.vvp \
-	  model/sv_trackhold.sv model/sv_trackhold_test.sv
+	  model/sv_trackhold.sv model/sv_trackhold_test.sv model/sv_trackhold_clock.sv
 	vvp -n build/model/sv_trackhold_test.vvp
 
 # block benches at the six crossings, outside CI; missed limits are

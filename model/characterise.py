@@ -384,7 +384,8 @@ def run_model(folder, stimulus, samples, arguments):
     if not binary.exists():
         compile_run = subprocess.run(
             ["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
-             str(ROOT / "model/sv_trackhold.sv"), str(ROOT / "model/sv_trackhold_bench.sv")],
+             str(ROOT / "model/sv_trackhold.sv"), str(ROOT / "model/sv_trackhold_bench.sv"),
+             str(ROOT / "model/sv_trackhold_clock.sv")],
             capture_output=True, text=True)
         if compile_run.returncode != 0:
             raise CharacterisationError(f"iverilog failed:\n{compile_run.stderr}")

@@ -51,19 +51,7 @@ module sv_trackhold_bench;
 
   always #10 vin = source($realtime * 1e-12);
 
-  // ---------------------------------------------------------------------------
-  // Clock, high (track) from 50 ps to 5.05 ns of each period
-  // ---------------------------------------------------------------------------
-  initial begin
-    clk = 1'b0;
-    #50;
-    forever begin
-      clk = 1'b1;
-      #5000;
-      clk = 1'b0;
-      #5000;
-    end
-  end
+  sv_trackhold_clock clock (.clk(clk));
 
   // ---------------------------------------------------------------------------
   // Held samples, one a line

@@ -23,19 +23,7 @@ module sv_trackhold_test;
 
   sv_trackhold dut (.clk(clk), .vin(vin), .vout(vout));
 
-  // ---------------------------------------------------------------------------
-  // Clock, 100 MHz, high (track) from 50 ps to 5.05 ns of each period
-  // ---------------------------------------------------------------------------
-  initial begin
-    clk = 1'b0;
-    #50;
-    forever begin
-      clk = 1'b1;
-      #5000;
-      clk = 1'b0;
-      #5000;
-    end
-  end
+  sv_trackhold_clock clock (.clk(clk));
 
   // ---------------------------------------------------------------------------
   // Checks

@@ -25,7 +25,8 @@ from characterise import CharacterisationError  # noqa: E402
 def self_test(folder):
     binary = folder / "test.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
-                    str(ROOT / "model/sv_trackhold.sv"), str(ROOT / "model/sv_trackhold_test.sv")],
+                    str(ROOT / "model/sv_trackhold.sv"), str(ROOT / "model/sv_trackhold_test.sv"),
+                    str(ROOT / "model/sv_trackhold_clock.sv")],
                    check=True)
     return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
 
@@ -61,7 +62,8 @@ def test_self_test_catches_a_changed_equation(tmp_path, original, mutated, failu
     (tmp_path / "sv_trackhold.sv").write_text(model.replace(original, mutated))
     binary = tmp_path / "test.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(binary),
-                    str(tmp_path / "sv_trackhold.sv"), str(ROOT / "model/sv_trackhold_test.sv")],
+                    str(tmp_path / "sv_trackhold.sv"), str(ROOT / "model/sv_trackhold_test.sv"),
+                    str(ROOT / "model/sv_trackhold_clock.sv")],
                    check=True)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert run.returncode != 0 and failure in run.stdout

@@ -111,7 +111,7 @@ The project is laid out as follows.
 |---|---|
 | cells/ | sv_core, sv_clkgen, sv_bias, sv_buffer and the top akisvtrackhold, one hand-written SPICE file each |
 | layout/ | sv_core.tcl, the Magic script of the core, and plot_layout.py, its picture |
-| model/ | the behavioural model sv_trackhold.sv, its self-test, its ramp and sine bench, and characterise.py, the model bench that fits it from the transistors |
+| model/ | the behavioural model sv_trackhold.sv, its self-test, its ramp and sine bench with their clock, and characterise.py, the model bench that fits it from the transistors |
 | bench/ | row benches, block benches (noise.spice among them), the StrongARM load, the post scripts sfdr.py and residual.py, the command benches track_offset.sh and headroom.sh with their shared core_track.sh, crossings.py, and the plot decks in plots/ |
 | signoff/ | the locked limits copy, the two configurations and the pending list |
 | tests/ | tests of the post scripts, the model and its fits, the crossings and plot scripts, their cases and the planted faults |
