@@ -26,7 +26,7 @@ Vsac   sac   0     pulse(0 {vdd} 9.2n 100p 100p 2.9n 10n)
 Xdut   vdd 0 clk vin vout      akisvtrackhold
 Xload  vsa 0 vout ref sac      strongarm_load
 
-.save v(vout)
+.save v(vout) v(vins) v(clk)
 .tran 10p 110n
 
 .control
@@ -52,6 +52,11 @@ if abs(follow - 1) < 0.25
 else
   echo "output did not follow the 20 mV pre-step, no figure"
 end
+
+* waveform for the datasheet's settling plot
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt v(vout) v(vins) v(clk)
 .endc
 
 .end

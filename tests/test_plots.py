@@ -221,6 +221,17 @@ def test_echoed_value_must_be_one_number(tmp_path):
         make_plots.read_echoed(log, "settle_error_mv")
 
 
+def test_echoed_values_in_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("follow_ratio = 0.99\nsettle_error_mv = -0.232\nsettle_error_mv = 3.637\n")
+    assert make_plots.read_echoed(log, "settle_error_mv", count=2) == pytest.approx([-0.232, 3.637])
+    log.write_text("settle_error_mv = 3.637\nsettle_error_mv = -0.232\n")
+    assert make_plots.read_echoed(log, "settle_error_mv", count=2) == pytest.approx([3.637, -0.232])
+    log.write_text("settle_error_mv = -0.232\n")
+    with pytest.raises(make_plots.PlotError):
+        make_plots.read_echoed(log, "settle_error_mv", count=2)
+
+
 def test_row_figure_by_row_and_corner():
     values = CASES / "plots_values.csv"
     assert make_plots.read_row_figure(values, "sfdr") == pytest.approx(47.485)

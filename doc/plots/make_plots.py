@@ -101,8 +101,11 @@ def read_waveform(path, names):
     return {name: table[:, index] for index, name in enumerate(header)}
 
 
-def read_echoed(path, name):
-    """The one value a deck echoed as 'name = number' into its log."""
+def read_echoed(path, name, count=1):
+    """The values a deck echoed as 'name = number' into its log, in order.
+
+    Returns the value itself when one is expected.
+    """
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
@@ -115,9 +118,9 @@ def read_echoed(path, name):
                 values.append(float(value))
             except ValueError:
                 raise PlotError(f"{path}: {name} is not a number: {value.strip()!r}")
-    if len(values) != 1:
-        raise PlotError(f"{path}: {len(values)} values of {name}, one expected")
-    return values[0]
+    if len(values) != count:
+        raise PlotError(f"{path}: {len(values)} values of {name}, {count} expected")
+    return values[0] if count == 1 else values
 
 
 def read_row_figure(path, row, corner=CORNER):
@@ -415,21 +418,21 @@ def plot_transfer(runs, figures):
 
 
 def plot_settle(runs, figures):
-    folder, command = simulate(PLOT_CONFIG, "settle_wave", runs / "settle_wave")
+    folder, command = simulate(MAIN_CONFIG, "settle", runs / "settle", judged=True)
     check_extracted(folder)
     wave = read_waveform(folder / "settle_wave.txt", ["v(vout)", "v(vins)", "v(clk)"])
 
-    # read points of the settle bench
+    # read points of the settle bench, which prints the rising step's error first
+    echoed_mv = read_echoed(folder / "run.log", "settle_error_mv", count=2)
     reads = []
-    for name, rising, span_ns, read_ns, final_ns in (("up", True, (50, 80), 59, 79),
-                                                     ("down", False, (80, 110), 89, 109)):
+    for echoed, rising, span_ns, read_ns, final_ns in ((echoed_mv[0], True, (50, 80), 59, 79),
+                                                       (echoed_mv[1], False, (80, 110), 89, 109)):
         held = value_at(wave["time"], wave["v(vout)"], read_ns * 1e-9)
         final = value_at(wave["time"], wave["v(vout)"], final_ns * 1e-9)
         error_mv = (held - final) * 1000
-        echoed = read_echoed(folder / "run.log", f"settle_error_{name}_mv")
         if abs(error_mv - echoed) > AGREE_MV:
-            raise PlotError(f"{name} step reads {error_mv:.4f} mV from the waveform, "
-                            f"{echoed:.4f} mV in the deck")
+            raise PlotError(f"{'rising' if rising else 'falling'} step reads {error_mv:.4f} mV "
+                            f"from the waveform, {echoed:.4f} mV in the deck")
         reads.append({"rising": rising, "span_ns": span_ns, "read_ns": read_ns,
                       "held": held, "final": final, "error_mv": error_mv})
 

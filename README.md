@@ -101,7 +101,7 @@ make check
 
 `make model` compiles the behavioural model with Icarus Verilog and runs its self-test on the parameters in tests/cases/; the model bench compiles it again for each corner with the parameters that it fits.
 
-CI (.ci/run) checks the tools it needs (ngspice, Icarus Verilog, signoff, Magic, netgen, KLayout and the kit under PDK_ROOT), installs the Python packages (numpy, pytest and matplotlib), calls `make check` and prints signoff/pending. Two more targets stay outside CI. `make plots` redraws doc/plots/sv_core_layout.png through KLayout's Python module ($PYTHON_EXE) and the datasheet's plots from fresh tt runs of the benches in bench/plots/plots.toml and of the sfdr and model benches (about 7 minutes). `make crossings` runs each block's shortest bench at six crossings of the ranges and writes doc/crossings.rst, misses included (about 7 minutes).
+CI (.ci/run) checks the tools it needs (ngspice, Icarus Verilog, signoff, Magic, netgen, KLayout and the kit under PDK_ROOT), installs the Python packages (numpy, pytest and matplotlib), calls `make check` and prints signoff/pending. Two more targets stay outside CI. `make plots` redraws doc/plots/sv_core_layout.png through KLayout's Python module ($PYTHON_EXE) and the datasheet's plots from fresh tt runs of the benches in bench/plots/plots.toml and of the settle, sfdr and model benches (about 7 minutes). `make crossings` runs each block's shortest bench at six crossings of the ranges and writes doc/crossings.rst, misses included (about 7 minutes).
 
 ## 3 Files
 
