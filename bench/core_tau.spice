@@ -26,12 +26,12 @@ Vsac   sac   0     0
 
 * core with its own clock, bias and buffer
 Xclkgen  vdd 0 clk ph1 ph2                        sv_clkgen
-Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb out        sv_core
+Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb so         sv_core
 Xbias    vdd 0 vbp vcp vbn vbb                    sv_bias
-Xbuffer  vdd 0 out vbp vbn vout vcn               sv_buffer
+Xbuffer  vdd 0 so vbp vbn vout vcn                sv_buffer
 Xload    vsa 0 vout ref sac                       strongarm_load
 
-.save v(out) v(xcore.a)
+.save v(xcore.b) v(xcore.a)
 .tran 2p 60n
 
 .control
@@ -41,19 +41,29 @@ run
 * 63% of its move, read for the falling step that ends at 0.55 V.
 meas tran a_start find v(xcore.a) at=19.9n
 meas tran a_end   find v(xcore.a) at=39.9n
-meas tran b_start find v(out)     at=19.9n
-meas tran b_end   find v(out)     at=39.9n
+meas tran b_start find v(xcore.b) at=19.9n
+meas tran b_end   find v(xcore.b) at=39.9n
 let a_63 = a_start + 0.632*(a_end - a_start)
 let b_63 = b_start + 0.632*(b_end - b_start)
 meas tran t_a when v(xcore.a)=a_63 cross=1 from=20n
-meas tran t_b when v(out)=b_63 cross=1 from=20n
+meas tran t_b when v(xcore.b)=b_63 cross=1 from=20n
 let tau_a = (t_a - 20.05n)*1e9
 let tau_b = (t_b - 20.05n)*1e9
 let moved_mv = (b_end - b_start)*1000
 
+* node A's overshoot, past its end value in the direction it moved
+meas tran a_high max v(xcore.a) from=20n to=39.9n
+meas tran a_low  min v(xcore.a) from=20n to=39.9n
+if a_end > a_start
+  let a_over = (a_high - a_end)/(a_end - a_start)*100
+else
+  let a_over = (a_end - a_low)/(a_start - a_end)*100
+end
+
 echo "b_step_mv = $&moved_mv"
 if abs(moved_mv + 20) < 5
   echo "tau_a_ns = $&tau_a"
+  echo "overshoot_a_pct = $&a_over"
   echo "tau_b_ns = $&tau_b"
 else
   echo "node B did not follow the 20 mV step, no figure"

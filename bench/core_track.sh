@@ -29,9 +29,9 @@ Vph1   ph1   0     {vdd}
 Vph2   ph2   0     0
 
 * core with its bias and buffer
-Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb out        sv_core
+Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb so         sv_core
 Xbias    vdd 0 vbp vcp vbn vbb                    sv_bias
-Xbuffer  vdd 0 out vbp vbn vout vcn               sv_buffer
+Xbuffer  vdd 0 so vbp vbn vout vcn                sv_buffer
 XCload   vout 0  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
 DECK
 }

@@ -50,11 +50,11 @@ mn2:xcore.xb:xcore.g2:0:vbb
 mn3:xcore.xa:xcore.g3:0:vbb
 mn4:xcore.xa:xcore.g4:0:vbb
 mcna:xcore.a:vcn:xcore.xa:vbb
-mcnb:out:vcn:xcore.xb:vbb
+mcnb:xcore.b:vcn:xcore.xb:vbb
 mp2:xcore.ya:xcore.a:vdd:vdd
 mp1:xcore.yb:xcore.a:vdd:vdd
 mcp2:xcore.a:vcp:xcore.ya:vdd
-mcp1:out:vcp:xcore.yb:vdd"
+mcp1:xcore.b:vcp:xcore.yb:vdd"
 
 {
 core_in_track "stacked-device headroom of the core in track at 0.55 V and 0.85 V" 0.55
@@ -103,6 +103,9 @@ echo ".end"
 
 cd "$SIGNOFF_DIR"
 ngspice -b "$deck" > headroom.log 2>&1 || { cat headroom.log; exit 1; }
+
+# a net name missing from the netlist is an ngspice error, not a figure
+if grep -q "^Error" headroom.log; then cat headroom.log; echo "headroom.sh: ngspice error" >&2; exit 1; fi
 n=$(grep -c -E "^(mn|mcn|mp|mcp)_mv = " headroom.log || true)
 [ "$n" -eq 20 ] || { cat headroom.log; echo "headroom: $n of 20 figures printed" >&2; exit 1; }
 grep -E "^[a-z0-9_]+ = " headroom.log

@@ -37,7 +37,7 @@ Xloadl vsa 0 vout_lo ref sac   strongarm_load
 Xhi    vdd 0 clk vhi vout_hi   akisvtrackhold
 Xloadh vsa 0 vout_hi ref sac   strongarm_load
 
-.save v(vout) v(xdut.out) v(xdut.xcore.a) v(vout_lo) v(vout_hi)
+.save v(vout) v(xdut.xcore.b) v(xdut.xcore.a) v(vout_lo) v(vout_hi)
 .tran 10p 60n
 
 .control
@@ -52,7 +52,7 @@ let follow = (held_first - held_pre)/0.02
 meas tran track_last find v(vout) at=54.9n
 meas tran held_last  find v(vout) at=59n
 meas tran node_a     find v(xdut.xcore.a) at=54.9n
-meas tran node_b     find v(xdut.out) at=54.9n
+meas tran node_b     find v(xdut.xcore.b) at=54.9n
 let hold_error  = (held_last - track_last)*1000
 let a_minus_b   = (node_a - node_b)*1000
 

@@ -4,10 +4,10 @@ hold-loop step in extended holds at 0.55 V and 0.85 V
 * ---------------------------------------------------------------------------
 * Two track-and-holds at each level sample the same input and then hold
 * for the last 33 ns of the run. Ten ns into the hold one of them takes a
-* 2 uA current step into node B (the core's OUT). The difference of the two node B voltages is the
-* hold loop's step response, with droop and the sampling transient removed.
-* ngspice joins a flattened inner node such as xs55.out to the top-level
-* element that names it, which is how the step reaches node B.
+* 2 uA current step into node B. The difference of the two node B voltages
+* is the hold loop's step response, with droop and the sampling transient
+* removed. ngspice joins a flattened inner node such as xs55.xcore.b to the
+* top-level element that names it, which is how the step reaches node B.
 
 .include ../cells/akisvtrackhold.spice
 .include strongarm_load.spice
@@ -48,16 +48,19 @@ Xls85  vsa 0 vout_s85 ref sac  strongarm_load
 Xlr85  vsa 0 vout_r85 ref sac  strongarm_load
 
 * 2 uA into node B, 100 ps rise, 10 ns into the hold
-Is55   0 xs55.out  pwl(0 0 45n 0 45.1n 2u)
-Is85   0 xs85.out  pwl(0 0 45n 0 45.1n 2u)
+Is55   0 xs55.xcore.b  pwl(0 0 45n 0 45.1n 2u)
+Is85   0 xs85.xcore.b  pwl(0 0 45n 0 45.1n 2u)
 
-.save v(xs55.out) v(xr55.out) v(xs85.out) v(xr85.out)
+.save v(xs55.xcore.b) v(xr55.xcore.b) v(xs85.xcore.b) v(xr85.xcore.b)
++     v(xs85.so) v(xr85.so) v(vout_s85) v(vout_r85)
 .tran 10p 68n
 
 .control
 run
-let d55 = v(xs55.out) - v(xr55.out)
-let d85 = v(xs85.out) - v(xr85.out)
+let d55 = v(xs55.xcore.b) - v(xr55.xcore.b)
+let d85 = v(xs85.xcore.b) - v(xr85.xcore.b)
+let s85 = v(xs85.so) - v(xr85.so)
+let o85 = v(vout_s85) - v(vout_r85)
 
 * before the step, its peak, and the settled value 22.8 ns after it
 meas tran pre55   find d55 at=44.9n
@@ -66,11 +69,19 @@ meas tran end55   find d55 at=67.9n
 meas tran pre85   find d85 at=44.9n
 meas tran peak85  max  d85 from=45n to=67.9n
 meas tran end85   find d85 at=67.9n
+meas tran pres85  find s85 at=44.9n
+meas tran peaks85 max  s85 from=45n to=67.9n
+meas tran ends85  find s85 at=67.9n
+meas tran preo85  find o85 at=44.9n
+meas tran peako85 max  o85 from=45n to=67.9n
+meas tran endo85  find o85 at=67.9n
 
 let step55 = (end55 - pre55)*1000
 let step85 = (end85 - pre85)*1000
 let over55 = (peak55 - end55)/(end55 - pre55)*100
 let over85 = (peak85 - end85)/(end85 - pre85)*100
+let over_so  = (peaks85 - ends85)/(ends85 - pres85)*100
+let over_out = (peako85 - endo85)/(endo85 - preo85)*100
 
 echo "step_055_mv = $&step55"
 echo "step_085_mv = $&step85"
@@ -83,6 +94,8 @@ else
 end
 if step85 > 0.5 & step85 < 100
   echo "overshoot_pct = $&over85"
+  echo "overshoot_so_085_pct = $&over_so"
+  echo "overshoot_vout_085_pct = $&over_out"
 else
   echo "node B did not take a step at 0.85 V, no figure"
 end

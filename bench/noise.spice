@@ -19,9 +19,9 @@ Vph1     ph1      0        {vdd}
 Vph2     ph2      0        0
 
 * core with its bias, buffer and a comparator-sized load
-Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb out    sv_core
+Xcore    vdd 0 vin ph1 ph2 vcn vcp vbb so     sv_core
 Xbias    vdd 0 vbp vcp vbn vbb                sv_bias
-Xbuffer  vdd 0 out vbp vbn vout vcn           sv_buffer
+Xbuffer  vdd 0 so vbp vbn vout vcn            sv_buffer
 XCload   vout 0  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
 
 * held gates
@@ -30,7 +30,7 @@ XCload   vout 0  sky130_fd_pr__cap_mim_m3_1  w=7 l=7
 * inductor gives each gate its track value at DC. It is open from about
 * 1 Hz up and adds no noise, and over the band the gates hold as they do
 * after the sampling edge.
-Lg2      xcore.g2  out     1e12
+Lg2      xcore.g2  xcore.b  1e12
 Lg3      xcore.g3  vin     1e12
 Lg4      xcore.g4  vin     1e12
 
@@ -63,7 +63,7 @@ Bkelvin  kelvin   0        v = temper + 273.15
 * Operating point and gain
 * ---------------------------------------------------------------------------
 op
-let nodeb   = v(out)
+let nodeb   = v(xcore.b)
 let supply  = v(vdd)
 let kelvin  = v(kelvin)
 set supply  = "$&supply"

@@ -35,8 +35,8 @@ let vxb = v(xcore.xb)
 let vb  = v(vbb)
 let dy  = (v(xcore.ya) - v(xcore.yb))*1000
 let dx  = (v(xcore.xa) - v(xcore.xb))*1000
-let offset = (v(out) - v(vin))*1000
-let amb = (v(xcore.a) - v(out))*1000
+let offset = (v(xcore.b) - v(vin))*1000
+let amb = (v(xcore.a) - v(xcore.b))*1000
 set dy_mv = \$&dy
 set dx_mv = \$&dx
 set offset_mv = \$&offset
@@ -69,5 +69,8 @@ DECK
 
 cd "$SIGNOFF_DIR"
 ngspice -b "$deck" > track_offset.log 2>&1 || { cat track_offset.log; exit 1; }
+
+# a net name missing from the netlist is an ngspice error, not a figure
+if grep -q "^Error" track_offset.log; then cat track_offset.log; echo "track_offset.sh: ngspice error" >&2; exit 1; fi
 grep -q "^offset_lambda_n_mv" track_offset.log || { cat track_offset.log; exit 1; }
 grep -E "^[a-z_]+ = " track_offset.log

@@ -8,16 +8,16 @@
 * Blocks
 * ---------------------------------------------------------------------------
 Xclkgen  VDD VSS CLK PH1 PH2                        sv_clkgen
-Xcore    VDD VSS VIN PH1 PH2 VCN VCP VBB OUT        sv_core
+Xcore    VDD VSS VIN PH1 PH2 VCN VCP VBB SO         sv_core
 Xbias    VDD VSS VBP VCP VBN VBB                    sv_bias
-Xbuffer  VDD VSS OUT VBP VBN VOUT VCN               sv_buffer
+Xbuffer  VDD VSS SO VBP VBN VOUT VCN                sv_buffer
 
 * ---------------------------------------------------------------------------
 * Wire estimates between blocks
 * ---------------------------------------------------------------------------
-CwPH1    PH1   VSS  10f    $ one net along seven switch gates
+CwPH1    PH1   VSS  10f    $ one net along eight switch gates
 CwPH2    PH2   VSS  4f
-CwOUT    OUT   VSS  4f     $ node B to follower gate
+CwSO     SO    VSS  4f     $ sense node to follower gate
 CwVBP    VBP   VSS  4f
 CwVBN    VBN   VSS  4f
 CwVCN    VCN   VSS  6f     $ follower to sixteen cascode gates

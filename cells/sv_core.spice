@@ -2,7 +2,7 @@
 * sv_core.spice   cascoded compensated switched-voltage cell
 * ---------------------------------------------------------------------------
 
-.subckt sv_core VDD VSS VIN PH1 PH2 VCN VCP VBB OUT
+.subckt sv_core VDD VSS VIN PH1 PH2 VCN VCP VBB SO
 
 * ---------------------------------------------------------------------------
 * Sizes
@@ -17,6 +17,7 @@
 .param lcp = 0.5    $ gain near 35; at L = 1 um its Cgs on Y made node A ring
 .param ws  = 1      $ unit switch, the one width that met the function row at every corner (design notes section 4)
 .param ls  = 0.15
+.param wss = 4      $ sense switches, outside the weighting, sized for the buffer's gate
 .param wff = 2      $ about 9 fF across S5; 18 to 50 fF damped the hold loop a little and slowed settling
 .param win = 12     $ about 300 fF on VIN, takes the switches' charge at the sampling edge
 
@@ -55,14 +56,14 @@ XMcp2e A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29
 XMcp2f A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 XMcp2g A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 XMcp2h A    VCP  YA   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1a OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1b OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1c OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1d OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1e OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1f OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1g OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-XMcp1h OUT  VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1a B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1b B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1c B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1d B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1e B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1f B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1g B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+XMcp1h B    VCP  YB   VDD  sky130_fd_pr__pfet_01v8_lvt  W={wcp} L={lcp} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 
 * ---------------------------------------------------------------------------
 * NMOS cascodes on VCN, in the body-biased p-well
@@ -75,14 +76,14 @@ XMcnae A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29
 XMcnaf A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 XMcnag A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 XMcnah A    VCN  XA   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnba OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnbb OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnbc OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnbd OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnbe OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnbf OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnbg OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-XMcnbh OUT  VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnba B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbb B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbc B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbd B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbe B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbf B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbg B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+XMcnbh B    VCN  XB   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wcn} L={lcn} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 
 * ---------------------------------------------------------------------------
 * Mn1 and Mn2 under XB, one instance a half-unit finger
@@ -109,18 +110,24 @@ XMn4d  XA   G4   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29
 * ---------------------------------------------------------------------------
 XS1    VIN  PH1  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS2    VIN  PH1  G4   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
-XS3a   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
-XS3b   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
-XS3c   OUT  PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS3a   B    PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS3b   B    PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
+XS3c   B    PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS4a   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS4b   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
-XS5    OUT  PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}  $ one unit: two to four damp the hold loop and cost the sfdr or the droop row
+XS5    B    PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}  $ one unit: two to four damp the hold loop and cost the sfdr or the droop row
+
+* ---------------------------------------------------------------------------
+* Sense switches, SO is VIN in track and node B in hold
+* ---------------------------------------------------------------------------
+XSsa   VIN  PH1  SO   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wss} L={ls}  ad={0.29*wss} as={0.29*wss} pd={2*(wss+0.29)} ps={2*(wss+0.29)}
+XSsb   B    PH2  SO   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wss} L={ls}  ad={0.29*wss} as={0.29*wss} pd={2*(wss+0.29)} ps={2*(wss+0.29)}
 
 * hold-loop damping
 * The capacitor lets G1 follow B above the loop's crossover, where S5 alone
 * lags. It carries no charge in either phase, because G1 sits at B in hold
 * and both sit at VIN in track.
-XCff   G1   OUT  sky130_fd_pr__cap_mim_m3_1  w={wff} l={wff}
+XCff   G1   B    sky130_fd_pr__cap_mim_m3_1  w={wff} l={wff}
 
 * input decoupling
 * The channel charge of S1, S2 and S4 leaves through VIN while the edge falls.
