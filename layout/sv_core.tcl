@@ -16,6 +16,7 @@ set wcp  20      ;# Mcp pair
 set lcp  0.5
 set ws   1       ;# unit switch
 set ls   0.15
+set wss  4       ;# sense switches Ssa and Ssb
 set wff  2       ;# Cff
 set win  12      ;# Cin
 
@@ -27,16 +28,19 @@ set ncp  8
 set row_upper {D Mn2 Mn4 Mn1 Mn3 Mn4 Mn2 D}
 set row_lower {D Mn4 Mn2 Mn3 Mn1 Mn2 Mn4 D}
 
-# unit switches in row order: name, drain, gate, source
+# switches in row order: name, drain, gate, source; the sense switches
+# onto SO come last
 set switches {
-    S5   OUT  PH2  G1
+    S5   B    PH2  G1
     S1   VIN  PH1  G1
-    S3a  OUT  PH1  G2
-    S3b  OUT  PH1  G2
-    S3c  OUT  PH1  G2
+    S3a  B    PH1  G2
+    S3b  B    PH1  G2
+    S3c  B    PH1  G2
     S4a  VIN  PH1  G3
     S4b  VIN  PH1  G3
     S2   VIN  PH1  G4
+    Ssb  B    PH2  SO
+    Ssa  VIN  PH1  SO
 }
 
 # ---------------------------------------------------------------------------
@@ -64,11 +68,12 @@ set x_xa    3.0
 set x_yb   -4.0
 set x_ya    4.0
 set x_vin   6.3     ;# clear of the switch row, whose held sources would couple to VIN
-set x_out -11.0
+set x_b   -11.0
 set x_a    11.0
 set x_vss  12.5
 set x_vdd   9.0     ;# met2 links from the deep n-well ring to the PMOS ring
 set gate_trunk [dict create G1 $x_g1 G2 $x_g2 G3 $x_g3 G4 $x_g4]
+set net_trunk  [dict create A $x_a B $x_b YA $x_ya YB $x_yb XA $x_xa XB $x_xb]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set gds  [file join $root build layout sv_core.gds]
@@ -119,6 +124,12 @@ proc extent {layer} {
 
 proc low {values}  { return [tcl::mathfunc::min {*}$values] }
 proc high {values} { return [tcl::mathfunc::max {*}$values] }
+
+# halfway between the two lowest values
+proc midway {values} {
+    lassign [lsort -real $values] first second
+    return [expr {($first + $second) / 2.0}]
+}
 
 # y of every strap of one net
 proc strap_ys {net straps} {
@@ -227,12 +238,34 @@ proc gate_x {dev x i} {
 # contacts from left to right
 proc strap_vias {dev x nets straps} {
     set k 0
+    set previous -
     foreach net $nets {
         foreach y [strap_ys $net $straps] {
-            cut via1 [contact_x $dev $x $k] $y
+            set sx [contact_x $dev $x $k]
+            cut via1 $sx $y
+            # At L = 0.15 um the met1 pads of two such vias sit 0.12 um
+            # apart, so neighbours of one net share theirs.
+            if {$net eq $previous} {
+                hbus m1 $y [contact_x $dev $x [expr {$k - 1}]] $sx 0.26
+            }
         }
+        set previous $net
         incr k
     }
+}
+
+# met2 strap across a row, carried on to its net's trunk where a narrow row
+# leaves the trunk outside
+proc strap {net y half width} {
+    global net_trunk
+    set x1 [expr {-$half}]
+    set x2 $half
+    if {[dict exists $net_trunk $net]} {
+        set x  [dict get $net_trunk $net]
+        set x1 [expr {min($x1, $x - 0.4)}]
+        set x2 [expr {max($x2, $x + 0.4)}]
+    }
+    hbus m2 $y $x1 $x2 $width
 }
 
 # dummy gate to the outer diffusion strip beside it
@@ -323,6 +356,7 @@ set unit_upper [fet $nmos $wf $lf 1 1 0]
 set unit_lower [fet $nmos $wf $lf 1 0 1]
 set cascode_n  [fet $nmos $wcn $lcn 1 1 0]
 set switch     [fet $nmos $ws $ls 1 1 0]
+set sense      [fet $nmos $wss $ls 1 1 0]
 set mirror     [fet sky130_fd_pr__pfet_01v8 $wp $lp $nf_mp 1 0]
 set cascode_p  [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 2 1 0]
 set dummy_p    [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 1 1 0]
@@ -377,7 +411,7 @@ foreach {y last} $mp_bars { set mp_low [expr {min($mp_low, $y - 0.3)}] }
 # finger pairs around a shared source, A B B A along the row
 set y_mcp [expr {$y_mp + [dict get $mirror top] + 1.3 + $wcp / 2.0 + 0.13}]
 set mcp_straps {}
-foreach net {A YA VDD YB OUT} offset {-8 -4 0 4 8} {
+foreach net {A YA VDD YB B} offset {-8 -4 0 4 8} {
     lappend mcp_straps $net [expr {$y_mcp + $offset * $wcp / 20.0}]
 }
 
@@ -387,7 +421,7 @@ for {set j 0} {$j < $ncp} {incr j} {
     lappend pair_x $x
     place $cascode_p $x $y_mcp
     if {(($j + 1) / 2) % 2} {
-        strap_vias $cascode_p $x {OUT YB OUT} $mcp_straps
+        strap_vias $cascode_p $x {B YB B} $mcp_straps
     } else {
         strap_vias $cascode_p $x {A YA A} $mcp_straps
     }
@@ -414,11 +448,11 @@ set nring_y2  [expr {$y_vcp + 0.3 + $ring_gap}]
 
 foreach {net y} $mp_straps {
     set half [expr {$net eq "VDD" ? $nring_x : $mp_half}]
-    hbus m2 $y [expr {-$half}] $half 1.0
+    strap $net $y $half 1.0
 }
 foreach {net y} $mcp_straps {
     set half [expr {$net eq "VDD" ? $nring_x : $pmos_half}]
-    hbus m2 $y [expr {-$half}] $half 0.8
+    strap $net $y $half 0.8
 }
 
 box values [grid -$nring_x]um [grid $nring_y1]um [grid $nring_x]um [grid $nring_y2]um
@@ -465,7 +499,7 @@ foreach net {G1 G3 G2 G4} {
 set lower_straps [list XB [expr {$y_lower - 1.2}] VSS $y_lower XA [expr {$y_lower + 1.2}]]
 set upper_straps [list XA [expr {$y_upper - 1.2}] VSS $y_upper XB [expr {$y_upper + 1.2}]]
 set mcn_straps {}
-foreach net {A XA VSS XB OUT} offset {-4 -2 0 2 4} {
+foreach net {A XA VSS XB B} offset {-4 -2 0 2 4} {
     lappend mcn_straps $net [expr {$y_mcn + $offset * $wcn / 10.0}]
 }
 set n_straps [concat $lower_straps $mcn_straps $upper_straps]
@@ -518,7 +552,7 @@ foreach bus [list $lower_gate_bus $upper_gate_bus] {
 }
 foreach {net y} [concat $lower_straps $upper_straps] {
     set half [expr {$net eq "VSS" ? $x_vss + 0.3 : $mn_half}]
-    hbus m2 $y [expr {-$half}] $half $bus_width
+    strap $net $y $half $bus_width
 }
 
 # ---------------------------------------------------------------------------
@@ -536,7 +570,7 @@ for {set i 0} {$i < $mcn_n} {incr i} {
         tie_gate $cascode_n $x $y_mcn 0 $side
         dummy_to_vbb $cascode_n $x $y_mcn $side $y_tap
     } elseif {($i / 2) % 2} {
-        strap_vias $cascode_n $x {OUT XB} $mcn_straps
+        strap_vias $cascode_n $x {B XB} $mcn_straps
     } else {
         strap_vias $cascode_n $x {A XA} $mcn_straps
     }
@@ -544,19 +578,19 @@ for {set i 0} {$i < $mcn_n} {incr i} {
 set x_first [expr {(1 - ($mcn_n - 1) / 2.0) * $pitch_cn}]
 gate_bar $cascode_n $x_first 0 [expr {-$x_first}] 0 $y_mcn
 foreach {net y} $mcn_straps {
-    hbus m2 $y [expr {-$mcn_half}] $mcn_half $bus_width
+    strap $net $y $mcn_half $bus_width
 }
 
-trunk XA $x_xa $n_straps
-trunk XB $x_xb $n_straps
+set xa_ys [trunk XA $x_xa $n_straps]
+set xb_ys [trunk XB $x_xb $n_straps]
 
 # ---------------------------------------------------------------------------
-# Unit switches
+# Switches
 # ---------------------------------------------------------------------------
 
 # One row above the upper gate buses. VIN meets its drains on a strap across
 # the devices, so that no held source runs beside a VIN drain outside them.
-# OUT drains and the sources drop to buses below.
+# Node B drains and the sources drop to buses below.
 set switch_bus {}
 set y [expr {[dict get $upper_gate_bus G4] + 1.5}]
 foreach net {G4 G3 G2 G1} {
@@ -564,34 +598,64 @@ foreach net {G4 G3 G2 G1} {
     set y [expr {$y + $bus_pitch}]
 }
 set y_sw    [expr {$y - $bus_pitch + 1.4 + $ws / 2.0}]
+set y_sense [expr {$y_sw + ($ws - $wss) / 2.0}]
 set y_ph1   [expr {$y_sw + [gate_y $switch] + 1.1}]
 set y_ph2   [expr {$y_ph1 + $bus_pitch}]
-set n_sw    [expr {[llength $switches] / 4}]
-set sw_half [expr {($n_sw - 1) / 2.0 * $pitch_sw + 0.6}]
-set sw_straps [list VIN $y_sw OUT [expr {$y_sw - $ws / 2.0 - 0.55}]]
+set y_b     [expr {$y_sw - $ws / 2.0 - 0.55}]
+set y_so    [expr {$y_b - $bus_pitch}]
+set sw_straps [list VIN $y_sw B $y_b SO $y_so]
 
-set i 0
+set n_unit 0
 foreach {name drain gate source} $switches {
-    set x [expr {($i - ($n_sw - 1) / 2.0) * $pitch_sw}]
-    place $switch $x $y_sw
-    if {$drain eq "VIN"} {
-        strap_vias $switch $x {VIN -} $sw_straps
+    if {$source ne "SO"} { incr n_unit }
+}
+set sw_half [expr {($n_unit - 1) / 2.0 * $pitch_sw + 0.6}]
+
+# The sense switches stand beyond the VIN riser, level with the unit
+# switches on their gate side, and face each other across SO. Their own
+# strap keeps SO off the held gate buses.
+set unit  0
+set k     0
+set b_end [expr {-$sw_half}]
+set so_xs {}
+foreach {name drain gate source} $switches {
+    set y_gate [expr {$gate eq "PH1" ? $y_ph1 : $y_ph2}]
+    if {$source eq "SO"} {
+        set x [expr {$x_vin + ($k + 1) * $pitch_sw}]
+        set nets [expr {$k % 2 ? [list $source $drain] : [list $drain $source]}]
+        place $sense $x $y_sense
+        foreach net $nets contact {0 1} {
+            strip_drop $sense $x $y_sense $contact [strap_ys $net $sw_straps]
+            if {$net eq "B"}  { set b_end [expr {max($b_end, [contact_x $sense $x $contact])}] }
+            if {$net eq "SO"} { lappend so_xs [contact_x $sense $x $contact] }
+        }
+        gate_stub $sense $x $y_sense 0 $y_gate
+        set sw_right [expr {[contact_x $sense $x 1] + 0.3}]
+        incr k
     } else {
-        strip_drop $switch $x $y_sw 0 [lindex $sw_straps 3]
+        set x [expr {($unit - ($n_unit - 1) / 2.0) * $pitch_sw}]
+        place $switch $x $y_sw
+        if {$drain eq "VIN"} {
+            strap_vias $switch $x {VIN -} $sw_straps
+        } else {
+            strip_drop $switch $x $y_sw 0 $y_b
+            set b_end [expr {max($b_end, [contact_x $switch $x 0])}]
+        }
+        strip_drop $switch $x $y_sw 1 [dict get $switch_bus $source]
+        gate_stub $switch $x $y_sw 0 $y_gate
+        incr unit
     }
-    strip_drop $switch $x $y_sw 1 [dict get $switch_bus $source]
-    gate_stub $switch $x $y_sw 0 [expr {$gate eq "PH1" ? $y_ph1 : $y_ph2}]
-    incr i
 }
 
 dict for {net y} $switch_bus {
     hbus m2 $y [expr {-$sw_half}] $sw_half $bus_width
     cut via2 [dict get $gate_trunk $net] $y
 }
-hbus m2 [lindex $sw_straps 1] [expr {-$sw_half}] [expr {max($sw_half, $x_vin + 0.4)}] $bus_width
-hbus m2 [lindex $sw_straps 3] [expr {$x_out - 0.4}] $sw_half $bus_width
-hbus m2 $y_ph1 [expr {-$sw_half}] $sw_half $bus_width
-hbus m2 $y_ph2 [expr {-$sw_half}] $sw_half $bus_width
+hbus m2 $y_sw  [expr {-$sw_half}] [expr {max($sw_right, $x_vin + 0.4)}] $bus_width
+hbus m2 $y_b   [expr {$x_b - 0.4}] [expr {max($sw_half, $b_end + 0.3)}] $bus_width
+hbus m2 $y_so  [expr {[low $so_xs] - 0.3}] [expr {[high $so_xs] + 0.3}] $bus_width
+hbus m2 $y_ph1 [expr {-$sw_half}] $sw_right $bus_width
+hbus m2 $y_ph2 [expr {-$sw_half}] $sw_right $bus_width
 
 foreach net {G1 G2 G3 G4} {
     vbus m3 [dict get $gate_trunk $net] [expr {[dict get $lower_gate_bus $net] - 0.4}] \
@@ -632,7 +696,7 @@ foreach x [list [expr {-$x_vdd}] $x_vdd] {
 }
 
 # ---------------------------------------------------------------------------
-# Node A and node B (OUT)
+# Node A and node B
 # ---------------------------------------------------------------------------
 
 # A: Mcn_A and Mcp_2 drains, and the Mp gates through met2
@@ -647,14 +711,14 @@ foreach {y last} $mp_bars {
 }
 vbus m3 $x_a [expr {[low $bar_ys] - 0.4}] [low $a_ys] $trunk_width
 
-# OUT: Mcn_B and Mcp_1 drains, and the S3 and S5 drains
-set out_ys [trunk OUT $x_out [concat $mcn_straps $mcp_straps $sw_straps]]
+# B: Mcn_B and Mcp_1 drains, and the S3, S5 and Ssb drains
+set b_ys [trunk B $x_b [concat $mcn_straps $mcp_straps $sw_straps]]
 
 # ---------------------------------------------------------------------------
 # MIM capacitors
 # ---------------------------------------------------------------------------
 
-# Cff, mirrored so that its bottom-plate contact faces the OUT trunk, with
+# Cff, mirrored so that its bottom-plate contact faces the node B trunk, with
 # its top plate to G1 on met4
 lassign [mim $wff] cff_def cff_cap cff_plate
 set x_cff [expr {-$sw_half - 1.5}]
@@ -663,7 +727,7 @@ box values 0 0 0 0
 getcell $cff_def h child 0 0 parent [grid $x_cff]um [grid $y_cff]um
 set cff_left   [expr {$x_cff - [lindex $cff_plate 2]}]
 set cff_centre [expr {$x_cff - ([lindex $cff_cap 0] + [lindex $cff_cap 2]) / 2.0}]
-hbus m3 $y_cff $x_out [expr {$cff_left + 0.2}] 1.0
+hbus m3 $y_cff $x_b [expr {$cff_left + 0.2}] 1.0
 hbus m4 $y_cff $cff_centre [expr {$x_g1 + 0.3}] 0.6
 cut via3 $x_g1 [expr {$y_cff + 0.5}]
 vbus m4 $x_g1 $y_cff [expr {$y_cff + 0.7}] 0.6
@@ -679,7 +743,7 @@ set cin_top    [expr {$y_cin + [lindex $cin_plate 3]}]
 
 # The VIN riser stops 1.4 um short of the bottom plate (capm.11, capm.2b)
 # and reaches the top plate on met4.
-set y_vin [lindex $sw_straps 1]
+set y_vin $y_sw
 cut via2 $x_vin $y_vin
 vbus m3 $x_vin [expr {$y_vin - 0.4}] [expr {$cin_bottom - 1.4}] $trunk_width
 cut via3 $x_vin [expr {$cin_bottom - 1.7}]
@@ -711,11 +775,15 @@ ring_metal $sub_x $sub_y1 $sub_y2
 # ---------------------------------------------------------------------------
 
 # Labels sit on bare metal: Magic moves a label that lands on a contact.
+proc net_label {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
 set port_index 0
 proc pin {name layer x y} {
     global port_index
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
+    net_label $name $layer $x $y
     port make [incr port_index]
 }
 
@@ -727,7 +795,15 @@ pin PH2  m2  [expr {-$sw_half + 0.3}] $y_ph2
 pin VCN  m1  0                        $y_vcn
 pin VCP  m1  0                        $y_vcp
 pin VBB  m1  [expr {-$pring_x}]       $pring_y1
-pin OUT  m3  $x_out                   [expr {[high $out_ys] - 0.5}]
+pin SO   m2  [midway $so_xs]          $y_so
+
+# internal nets, which the benches probe by name in the extracted netlist
+set g1_ys [list [dict get $lower_gate_bus G1] [dict get $upper_gate_bus G1]]
+net_label B   m3  $x_b   [midway $b_ys]
+net_label A   m3  $x_a   [midway $a_ys]
+net_label XA  m3  $x_xa  [midway $xa_ys]
+net_label XB  m3  $x_xb  [midway $xb_ys]
+net_label G1  m3  $x_g1  [midway $g1_ys]
 
 # ---------------------------------------------------------------------------
 # GDS
