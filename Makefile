@@ -5,18 +5,17 @@
 CONFIG  ?= signoff/akisvtrackhold.toml
 CONFIGS := signoff/sv_core.toml signoff/akisvtrackhold.toml
 CORNER  ?= tt
-BENCHES := hold gain settle droop sfdr function step startup buffer track_offset headroom hold_loop model noise
+BENCHES := hold gain settle droop sfdr function step startup buffer track_offset headroom hold_loop track_loop hold_offset model noise
 BENCH   ?= $(BENCHES)
+JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
 .PHONY: sim test model signoff check layout plots crossings
 
-# one corner, no mismatch samples; every bench runs and prints its figures,
-# and the target fails at the end if any bench missed a row or did not run
+# one corner, no mismatch samples, the benches side by side on JOBS cores;
+# the target fails if any bench missed a row or did not run
 sim: layout
-	@status=0; for bench in $(BENCH); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || status=1; \
-	done; exit $$status
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -798,12 +798,14 @@ pin VBB  m1  [expr {-$pring_x}]       $pring_y1
 pin SO   m2  [midway $so_xs]          $y_so
 
 # internal nets, which the benches probe by name in the extracted netlist
-set g1_ys [list [dict get $lower_gate_bus G1] [dict get $upper_gate_bus G1]]
 net_label B   m3  $x_b   [midway $b_ys]
 net_label A   m3  $x_a   [midway $a_ys]
 net_label XA  m3  $x_xa  [midway $xa_ys]
 net_label XB  m3  $x_xb  [midway $xb_ys]
-net_label G1  m3  $x_g1  [midway $g1_ys]
+foreach net {G1 G2 G3 G4} {
+    set ys [list [dict get $lower_gate_bus $net] [dict get $upper_gate_bus $net]]
+    net_label $net m3 [dict get $gate_trunk $net] [midway $ys]
+}
 
 # ---------------------------------------------------------------------------
 # GDS
