@@ -13,7 +13,7 @@
 .param wweak   = 0.42   lweak   = 20
 .param wsense  = 5      lsense  = 1
 .param winject = 1      linject = 1
-.param wrubber = 20     $ six fingers at 3.4 uA each at tt, low density for a steep fall of V_SG when hot
+.param wrubber = 25     $ six fingers at 3.4 uA each at tt; VCP splits the ff_hot window of the 0.2 um mirror, 28 um left Mp2 48 mV
 .param lrubber = 0.2    $ V_SG falls faster when hot than at the mirror's 0.3 um, as the ff_hot window needs
 .param lchain  = 20     $ 19 kOhm segments of 0.35 um poly, 2.7 uA across the divider at tt
 .param wcpcap  = 10     lcpcap  = 5    $ ten fingers, 3.6 to 3.8 pF inverted at every corner

@@ -8,8 +8,8 @@
 * Sizes
 * ---------------------------------------------------------------------------
 .param wpu = 14     lpu = 1      $ pull-up, 1.24 I_ref each, half the contract unit's drain and gate charge per ampere
-.param wf  = 20     lf  = 0.5    $ follower finger, twelve of them: |Vgs| 0.67 V at ss_cold with 0.85 V in
-.param wc  = 20     lc  = 0.35   $ drain bootstrap finger, twelve: more load node B's settling cannot take
+.param wf  = 20     lf  = 0.5    $ follower finger, eight of them: |Vgs| 0.70 V at ss_cold with 0.85 V in; twelve loaded SO, droop -1.86 against -1.32 mV (ss, 125 C, 0.55 V)
+.param wc  = 20     lc  = 0.35   $ drain bootstrap finger, eight: its gate is on SO too; buffer_slope -1.77% at ss_cold against -1.49% with twelve
 .param wsk = 5      lsk = 1      $ contract unit of the VBN diode
 .param wbp = 20     lbp = 1.5    $ contract unit of the VBP diode
 .param wn  = 5      ln0 = 0.9    $ native level-shift finger, longest bin for the least drain-induced lowering
@@ -74,10 +74,6 @@ XMfe    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={l
 XMff    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 XMfg    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 XMfh    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMfi    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMfj    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMfk    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMfl    drain   IN      OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 
 * The bootstrap device is a second follower from IN. It holds the follower's
 * drain about 0.2 V under OUT over the whole range, so the follower's
@@ -90,17 +86,12 @@ XMb5    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={l
 XMb6    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
 XMb7    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
 XMb8    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-XMb9    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-XMb10   VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-XMb11   VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-XMb12   VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
 
 * ---------------------------------------------------------------------------
 * Replica of node B
 * ---------------------------------------------------------------------------
-XMra    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}  $ diode at the follower's current density, so replica sits at IN
+XMra    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}  $ two fingers for eight followers, as three were for twelve, so replica sits at IN; three left VCN 20 mV high and McnA 33 mV of headroom at ss_cold
 XMrb    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMrc    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 XMkra   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ 5 I_ref, 3 through the replica diode and 2 from the shift chain
 XMkrb   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 XMkrc   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}

@@ -11,13 +11,14 @@
 .param lf  = 1.1    $ 6 um2 a finger: smaller pedestal steps at the edge, droop -1.25 mV at worst against -3.3 mV at 3.5 um2
 .param wcn = 10     $ eight fingers a side, low V_DS(sat) for node A headroom at ss_cold, 0.85 V
 .param lcn = 0.3    $ V_DS(sat) 0.10 V against 0.14 V at 0.5 um, McnA headroom at ss_cold, 0.85 V; 0.25 um broke the lambda_n share
-.param wp  = 20     $ ten fingers a side, node A's headroom at ss_cold, 0.85 V, with 0.7 mA a side
-.param lp  = 0.25   $ 50 um2 a side; at 0.3 um McnA lost its headroom at ss_cold, 0.85 V
+.param wp  = 20     $ six fingers a side, 24 um2 against 50 um2 at ten of 0.25 um, V_SG 5 mV higher at ss_cold, 0.85 V
+.param lp  = 0.2    $ shorter spreads V_SG over the corners: at 0.15 um node A rose to 1.46 V at ff_hot and Mcp left saturation
 .param wcp = 20     $ eight fingers a side, V_SG moves 0.2 V over the current range
-.param lcp = 0.5    $ gain near 35; at L = 1 um its Cgs on Y made node A ring
+.param lcp = 0.5    $ gain near 35; 0.35 um halved it and doubled the lambda_p share at ff_hot, 1 um made node A ring
 .param ws  = 1      $ unit switch, the one width that met the function row at every corner (design notes section 4)
 .param ls  = 0.15
-.param wss = 4      $ sense switches, outside the weighting, sized for the buffer's gate
+.param wssa = 11    $ VIN to SO: its charge at the PH1 fall offsets the PH2 kick of Ssb; droop at ss_cold, 125 C, 0.55 / 0.85 V: -1.54 / 0.04 mV at 8 um, -0.93 / -0.88 at 11, -0.72 / -1.19 at 12 (extracted)
+.param wssb = 4     $ node B to SO, 4/0.15 um; 8 um added 0.9 mV of droop at ss_cold, 0.55 V, 125 C (design notes section 14)
 .param wff = 2      $ about 9 fF across S5; 18 to 50 fF damped the hold loop a little and slowed settling
 .param win = 12     $ about 300 fF on VIN, takes the switches' charge at the sampling edge
 
@@ -30,20 +31,12 @@ XMp2c  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29
 XMp2d  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp2e  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp2f  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp2g  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp2h  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp2i  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp2j  YA   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp1a  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp1b  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp1c  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp1d  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp1e  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 XMp1f  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp1g  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp1h  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp1i  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMp1j  YB   A    VDD  VDD  sky130_fd_pr__pfet_01v8      W={wp}  L={lp}  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 
 * ---------------------------------------------------------------------------
 * Common-gate PMOS pair on VCP, equal drains for Mp1 and Mp2
@@ -120,8 +113,8 @@ XS5    B    PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29
 * ---------------------------------------------------------------------------
 * Sense switches, SO is VIN in track and node B in hold
 * ---------------------------------------------------------------------------
-XSsa   VIN  PH1  SO   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wss} L={ls}  ad={0.29*wss} as={0.29*wss} pd={2*(wss+0.29)} ps={2*(wss+0.29)}
-XSsb   B    PH2  SO   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wss} L={ls}  ad={0.29*wss} as={0.29*wss} pd={2*(wss+0.29)} ps={2*(wss+0.29)}
+XSsa   VIN  PH1  SO   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wssa} L={ls}  ad={0.29*wssa} as={0.29*wssa} pd={2*(wssa+0.29)} ps={2*(wssa+0.29)}
+XSsb   B    PH2  SO   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wssb} L={ls}  ad={0.29*wssb} as={0.29*wssb} pd={2*(wssb+0.29)} ps={2*(wssb+0.29)}
 
 * hold-loop damping
 * The capacitor lets G1 follow B above the loop's crossover, where S5 alone

@@ -11,17 +11,18 @@ set lf   1.1
 set wcn  10      ;# Mcn pair
 set lcn  0.3
 set wp   20      ;# Mp1 and Mp2
-set lp   0.25
+set lp   0.2
 set wcp  20      ;# Mcp pair
 set lcp  0.5
 set ws   1       ;# unit switch
 set ls   0.15
-set wss  4       ;# sense switches Ssa and Ssb
+set wssa 11      ;# sense switch Ssa, VIN to SO
+set wssb 4       ;# sense switch Ssb, node B to SO
 set wff  2       ;# Cff
 set win  12      ;# Cin
 
 set ncn  8       ;# fingers a side
-set np   10
+set np   6
 set ncp  8
 
 # Mn rows, one name a half-unit finger, D a dummy
@@ -356,7 +357,8 @@ set unit_upper [fet $nmos $wf $lf 1 1 0]
 set unit_lower [fet $nmos $wf $lf 1 0 1]
 set cascode_n  [fet $nmos $wcn $lcn 1 1 0]
 set switch     [fet $nmos $ws $ls 1 1 0]
-set sense      [fet $nmos $wss $ls 1 1 0]
+set sense_w    [dict create Ssa $wssa Ssb $wssb]
+set sense_cell [dict create Ssa [fet $nmos $wssa $ls 1 1 0] Ssb [fet $nmos $wssb $ls 1 1 0]]
 set mirror     [fet sky130_fd_pr__pfet_01v8 $wp $lp $nf_mp 1 0]
 set cascode_p  [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 2 1 0]
 set dummy_p    [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 1 1 0]
@@ -598,7 +600,6 @@ foreach net {G4 G3 G2 G1} {
     set y [expr {$y + $bus_pitch}]
 }
 set y_sw    [expr {$y - $bus_pitch + 1.4 + $ws / 2.0}]
-set y_sense [expr {$y_sw + ($ws - $wss) / 2.0}]
 set y_ph1   [expr {$y_sw + [gate_y $switch] + 1.1}]
 set y_ph2   [expr {$y_ph1 + $bus_pitch}]
 set y_b     [expr {$y_sw - $ws / 2.0 - 0.55}]
@@ -623,6 +624,8 @@ foreach {name drain gate source} $switches {
     if {$source eq "SO"} {
         set x [expr {$x_vin + ($k + 1) * $pitch_sw}]
         set nets [expr {$k % 2 ? [list $source $drain] : [list $drain $source]}]
+        set sense   [dict get $sense_cell $name]
+        set y_sense [expr {$y_sw + ($ws - [dict get $sense_w $name]) / 2.0}]
         place $sense $x $y_sense
         foreach net $nets contact {0 1} {
             strip_drop $sense $x $y_sense $contact [strap_ys $net $sw_straps]
