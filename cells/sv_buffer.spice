@@ -88,7 +88,7 @@ XMb7    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={l
 XMb8    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={lc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
 
 * ---------------------------------------------------------------------------
-* Replica of node B
+* Replica of the input IN (SO: VIN in track, node B in hold)
 * ---------------------------------------------------------------------------
 XMra    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}  $ two fingers for eight followers, as three were for twelve, so replica sits at IN; three left VCN 20 mV high and McnA 33 mV of headroom at ss_cold
 XMrb    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
@@ -119,10 +119,10 @@ XMkvc   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={
 * ---------------------------------------------------------------------------
 * VCN floor
 * ---------------------------------------------------------------------------
-* With node B at 0 V the replica falls to ground and VCN would cut the core's
+* With IN at 0 V the replica falls to ground and VCN would cut the core's
 * cascodes off. The clamp holds the lift node so that VCN stays near the
 * reference diode's Vgs (0.62 to 0.64 V), and it is off by 0.15 V or more
-* once node B is at 0.55 V.
+* once IN is at 0.55 V.
 XMpf    floor   VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wbp} L={lbp} ad={0.29*wbp} as={0.29*wbp} pd={2*(wbp+0.29)} ps={2*(wbp+0.29)}  $ I_ref into the reference stack
 XMla    floor   floor   stack2  VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ matches the clamp
 XMlb    stack2  stack2  stack1  VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ matches a VCN follower finger
@@ -133,11 +133,11 @@ XMlrd   stack1  stack1  VSS     VSS     sky130_fd_pr__nfet_01v8      W={wst} L={
 XMlc    VDD     floor   lift    VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ clamp
 
 * ---------------------------------------------------------------------------
-* VCN pull-down on a falling node B
+* VCN pull-down on a falling input
 * ---------------------------------------------------------------------------
-* The shift chain lets VCN fall slowly after a falling step of node B, and
+* The shift chain lets VCN fall slowly after a falling step of IN, and
 * the core's cascodes then leave saturation until the track phase ends. The
-* device conducts only while VCN sits more than its threshold above node B,
+* device conducts only while VCN sits more than its threshold above IN,
 * so it is off at the shift's steady values.
 XMclamp VSS     IN      VCN     VDD     sky130_fd_pr__pfet_01v8_lvt  W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ ff_hot falling-step error 26 mV without it, 3.2 mV with it
 

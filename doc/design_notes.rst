@@ -2,7 +2,7 @@
 akisvtrackhold design notes
 =========================================
 
-These notes keep each design failure met on the way to the first and second cuts, with its cause and fix, and the numbers that set the sizes. Sections 1 to 7 describe the first cut and section 8 onwards the cascoded second cut. Every figure is a schematic simulation by ``signoff sim`` unless it says otherwise. Figures marked "core bench" come from a core-only deck with bench-made phases and a 30 fF load, which was a working deck and is not part of the project.
+These notes keep each design failure met on the way to the first and second cuts, with its cause and fix, and the numbers that set the sizes. Sections 1 to 7 describe the first cut, sections 8 to 13 the cascoded second cut, and section 14 the third cut, whose output is taken from a sense node. Every figure is a schematic simulation by ``signoff sim`` unless it says otherwise. Figures marked "core bench" come from a core-only deck with bench-made phases and a 30 fF load, which was a working deck and is not part of the project.
 
 1 Core sizing
 =============
@@ -274,7 +274,7 @@ Each attempt below was run through the settle, droop and function benches on the
 The wider unit speeds the hold loop at the bottom of the range, where one unit's gm and about 0.4 pF of node B (node X follows B through VCN) set a time constant near 1.3 ns, and meets droop at tt and ff_hot. It also raises the top current at ss_cold, takes node A's headroom there and breaks the function row, which the kept cut meets, so it was not taken. More body bias when hot gained about 0.6 mV of droop but not the row, and it would break the p-well's leakage budget, so it was not taken either. Droop was met by the first cut (0.68 mV at worst) and is now missed: the read point 4 ns into hold falls on the hold loop's tail, not on leakage (the held gates move 0.7 mV in 16 ns at tt and 125 C). Section 12 gives the change that met it: larger Mn fingers, which shrink node B's excursion after the edge.
 
 11 Bias and buffer, second cut
-=============================
+==============================
 
 sv_bias keeps the first cut's beta multiplier and start-up and adds VBN (an nfet 5/1 diode at I_ref), VCP (a rubber diode of six pfet_01v8 20/0.2 um fingers, VDD - VCP = 1.47 V_SG, decoupled by 3.7 pF) and VBB (0.844 V_BE - 2.96 I_ref R from a vertical PNP and the multiplier's own resistor unit, decoupled by 1.5 pF). sv_buffer keeps a pfet_01v8_lvt follower with its well on OUT, bootstraps its drain with a second follower from IN, pulls up with twelve 14/1 um units on a decoupled VBP, and makes VCN from a replica of node B with a native level shift. The failures met on the way:
 
@@ -290,7 +290,7 @@ sv_bias keeps the first cut's beta multiplier and start-up and adds VBN (an nfet
 * Drift of 1 to 2 mV after 300 mV steps came from slow recovery of VBP and VBN; about 12 pF and 6.8 pF of MOS capacitance hold them.
 
 12 Headroom, the hold-loop step and the ends of the range
-========================================================
+=========================================================
 
 Three benches were added to the second cut: headroom (command bench bench/headroom.sh), hold_loop (bench/hold_loop.spice) and the hold bench's figures at 0.55 V and 0.85 V. Figures in this section are from ``signoff sim`` on the extracted core, with the other blocks from their schematics, one bench at one corner. Each attempt ran on a working copy of the project that differs from it in the one change named; the kept cut is the project as it stands.
 
@@ -487,6 +487,8 @@ In the ff corner, a pfet_01v8 of W = 20 um and L = 0.25 um given as literal numb
 13 Behavioural model
 ====================
 
+Figures in this section are from the second cut, with the output at node B; section 14 gives the third cut's lead and agreement.
+
 The model bench (model/characterise.py, ``signoff sim signoff/akisvtrackhold.toml model``) characterises the whole track-and-hold on the extracted core and compares model/sv_trackhold.sv with it over a 32-period ramp from 0.55 to 0.85 V. The first version of the model took the four parameters named for it: offset, pedestal and a cubic from seven DC levels, a time constant from the 300 mV steps, and the droop rate. At tt the model's held samples fell 1.45 to 2.84 mV under the transistors' over the ramp, most at the bottom of the range, against 1.5 mV.
 
 The cause is the cell's acquisition lead (DR-2). A DC twin at the first sampled input and the ramping track-and-hold were compared at the sampling edge at 35.05 ns. G3 and G4 follow VIN through their switches within 0.1 mV, but G2 samples node B, which lags a ramp of 0.94 mV/ns by about 1.5 ns in track. G2 was held 1.12 mV lower than the twin's, and since the held value goes as G3 + 2 G4 - 2 G2, node B came back 2.5 mV higher than the twin's, as if the input had been sampled 1 to 2.5 ns after the edge. A model characterised at DC alone cannot see this.
@@ -521,7 +523,237 @@ With the lead the model's 4096-sample SFDR fell from 56.1 dB (static cubic alone
 
 The model pedestal row holds the characterised pedestal within the hold error row's 4 mV. A planted fault (tests/faults/s3_unit_on_g3.patch) draws one S3 unit onto G3 and moves the pedestal at ss_cold from 0.79 to -11.8 mV, while the model still agrees within 0.26 mV, because the model is characterised from the faulty circuit.
 
-14 Not run
+14 Third cut: the sense node, node B's rows and a faster node A
+================================================================
+
+The third cut takes the output from a sense node SO instead of node B, adds two rows on node B's loops, and shrinks the mirror. Figures in this section name their source: "schematic" is ``signoff sim ... --schematic`` on a working copy that differs from the project in the change named, "extracted" is the drawn core. Each attempt ran one bench at one corner in a run folder of its own.
+
+The sense node (DR-21, DR-22, DR-25)
+------------------------------------
+
+In track node B carries the track offset d of the cell, and the held value returns to VIN whatever the mismatch; read at node B, the hold error is -d. sv_core's output port is now SO, with two switches outside the weighting: Ssa from VIN on PH1 and Ssb from node B on PH2 (nfet_01v8_lvt, L = 0.15 um, body on VBB). S1 and S5 keep one unit each, as the technique weights them (DR-23). Node B, G1 to G4, A, XA and XB are labelled in the layout, and every bench that reads node B (core_tau, hold_loop, headroom, noise, hold, track_offset and the new track_loop and hold_offset) probes it by its hierarchical name, so that a missing label stops the bench.
+
+The port was moved first with nothing else changed, on a copy with Ssa and Ssb shorted so that SO was node B. At tt its figures agreed with the second cut's to the printed digit (schematic): hold error -0.474 mV, tau_A 0.729 ns, tau_B 1.472 ns, the lambda_p and lambda_n shares 0.400 and 0.142 mV, and the least Mn headroom 87 mV.
+
+Two rows on node B (DR-26)
+--------------------------
+
+With the output from VIN in track, the locked stability row's step passes through Ssa and the buffer and no longer sees the track loop through S3 and G2. bench/track_loop.spice holds PH1 on, steps the input by 30 mV about 0.55, 0.70 and 0.85 V in both directions and reads node B's overshoot (row track_loop_overshoot, at most 10%). bench/hold_offset.spice sets the core in hold at a DC point with G2, G3 and G4 forced to their track values at 0.55, 0.70 and 0.85 V, and reads G1 - VIN (row hold_offset_lambda, within 0.75 mV): the part of the held value's offset that the channel-length term leaves once the weighted charge is taken out. The hold_loop bench still injects into node B, and also prints the overshoot of SO and VOUT at 0.85 V.
+
+Droop with the sense node
+-------------------------
+
+With Ssa and Ssb one 4/0.15 um device each and the second cut's sizes, droop at ss, 1.7 V, 125 C missed: -2.65 mV at 0.55 V and 1.42 mV at 0.85 V (schematic). The waveform at 0.55 V (node B, SO, VIN and VOUT saved): at the sampling edge VIN dips 10 mV, SO 14 mV and node B 17.7 mV; at the PH2 rise node B jumps 24 mV and SO 11.5 mV, the joined node climbs to 13.6 mV above its end value at 36.6 ns and decays with a time constant near 1 ns, so that at the 39 ns read node B is 1.67 mV and VOUT 2.65 mV above their end values. With an ideal copy of SO driving the buffer (a voltage-controlled source in place of the follower's gate, diagnostic only) droop was 0.24 and 0.35 mV: the follower's, bootstrap's and clamp's gates on SO, about 0.4 to 1.3 pF on the edges, slow node B's hold loop, and the comparator's kick at 40 ns returns -2.7 mV into node B through the follower's gate. Holding VCN or VBB at a constant (diagnostic) left -2.63 and -2.55 mV, so neither bias node carries the error.
+
+The attempts, droop at 0.55 V / 0.85 V in mV at ss_cold, 125 C (schematic unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the first sense-node copy
+     - Droop
+     - Other rows
+   * - none (Ssa and Ssb 4 um, mirror 10 x 20/0.25 um, follower and bootstrap twelve fingers)
+     - -2.65 / 1.42
+     - --
+   * - Ssb 2 um
+     - -2.46 / -0.04
+     - --
+   * - Ssb 8 um
+     - -3.57 / 3.39
+     - --
+   * - Ssb 1 um
+     - -2.77 / 1.13
+     - --
+   * - Ssa 2 um
+     - -2.68 / 1.90
+     - --
+   * - Ssa 8 um
+     - -2.42 / -0.03
+     - droop tt -1.20 / 0.05, ff_hot -0.52 / 0.01; settling at ss_cold 1.26 / 2.43 mV
+   * - Ssa 8, Ssb 8 um
+     - -3.47 / 2.18
+     - --
+   * - Ssa 8, Ssb 2 um
+     - -2.10 / -1.24
+     - --
+   * - Ssa 8, Ssb 1 um
+     - -1.99 / 3.40
+     - --
+   * - Ssa 16, Ssb 2 um
+     - -0.85 / -3.42
+     - --
+   * - Ssa and Ssb complementary, PMOS on the inverted phase (best of the variants)
+     - -2.23 / -0.48
+     - --
+   * - Ssa and Ssb with their body on VSS
+     - -2.66
+     - --
+   * - follower eight fingers
+     - -2.31 / 1.59
+     - --
+   * - bootstrap eight fingers
+     - -2.29 / 1.45
+     - --
+   * - bootstrap six fingers
+     - -2.20 / 1.40
+     - --
+   * - follower and bootstrap eight fingers
+     - -1.92 / 1.58
+     - --
+   * - follower nine fingers of 20/0.35 um, bootstrap eight
+     - -1.72 / 1.45
+     - --
+   * - a pre-stage between SO and the follower (three versions)
+     - not kept
+     - each rang and broke the buffer rows: buffer_slope -2.7 to -10.8%, VOUT 1.607 V at ss_cold, 0.85 V
+   * - mirror 6 x 20/0.2 um (next subsection)
+     - -1.86 / 1.30
+     - --
+   * - mirror 6 x 20/0.2 um, follower nine of 20/0.35 um, bootstrap eight
+     - -1.19 / 1.36
+     - buffer_slope -2.00% at ss_cold
+   * - mirror 6 x 20/0.2 um, follower and bootstrap eight
+     - -1.32 / 1.47
+     - droop tt -0.47 / 0.11, ff_hot -0.08 / -0.01; buffer_slope -1.77% at ss_cold, -2.12% at ff_hot
+   * - same, Ssa 8 um
+     - -1.20 / 0.01
+     - buffer_slope -1.77% at ss_cold
+   * - same, follower and bootstrap ten
+     - -1.36 / -0.12
+     - buffer_slope -1.59% at ss_cold
+   * - mirror 6 x 20/0.2 um, follower and bootstrap eight, Ssa 8 um, extracted
+     - -1.54 / 0.04
+     - droop tt -1.25 / -0.12, ff_hot -0.96 / -0.26 (extracted)
+
+The follower and bootstrap cut takes gate off SO; the smaller mirror speeds node A, which node B's hold loop waits for; and a wider Ssa puts more charge onto SO at the PH1 fall, against Ssb's kick at the PH2 rise, which moves the 0.85 V figure most. Fewer bootstrap fingers cost buffer_slope (the bootstrap holds the follower's V_DS), which stays on the pending list.
+
+The extracted core missed by 0.04 mV. The schematic-to-extracted difference was split by groups of extracted capacitors on the ss_cold run folder (run.sp and cells.spice copied, one group deleted, ngspice run in the folder): droop at 0.55 V was -1.54 mV as drawn and -1.30 mV with every extracted capacitor deleted (the schematic's -1.20 mV; the rest is the drawn devices' diffusion), -1.39 mV without node B's, -1.40 mV without those of A, YA and YB, -1.40 mV without PH1's and PH2's, -1.56 mV without SO's, and -1.65 and -1.71 mV without the held gates' and XA's and XB's. The drawn node B (82 fF), node A (92 fF) and the phases' coupling each add about 0.15 mV; the compact redraw is the place to remove them. The waveform of the same run (extracted, ss_cold, 125 C, 0.55 V): node B and SO peak 5 mV above their end value at 37 ns and decay with a time constant of about 1.4 ns, so that at the 39 ns read node B sits 1.24 mV and VOUT 1.54 mV above their end values; node A creeps up by 0.8 mV over the same time. With the widths of Ssa and Ssb edited in the extracted netlist (no redraw), droop at 0.55 / 0.85 V at ss_cold, 125 C was (extracted, widths in um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ssa / Ssb
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 8 / 2
+     - -0.70 / -1.55
+     - --
+     - --
+   * - 8 / 3
+     - -1.12 / -0.68
+     - --
+     - --
+   * - 10 / 3
+     - -0.70 / -1.35
+     - --
+     - --
+   * - 12 / 3
+     - -0.25 / -2.00
+     - --
+     - --
+   * - 12 / 2
+     - 0.23 / -2.86
+     - --
+     - --
+   * - 10 / 4
+     - -1.14 / -0.58
+     - -0.99 / -0.21
+     - -0.81 / -0.28
+   * - 11 / 4 (kept)
+     - -0.93 / -0.88
+     - -0.85 / -0.26
+     - -0.74 / -0.29
+   * - 12 / 4
+     - -0.72 / -1.19
+     - -0.70 / -0.30
+     - -0.66 / -0.31
+   * - 16 / 4
+     - 0.21 / -2.35
+     - --
+     - --
+
+Ssa of 11/0.15 um balances the two levels at ss_cold. It was then drawn (DRC and LVS clean) and the whole sign-off run on it (last subsection).
+
+Node A's speed (DR-24)
+----------------------
+
+Hand sizing. Node A is the mirror's diode node: its pole is g_m of the diode side over the gate on A. With ten 20/0.25 um fingers a side, an estimate of about 0.77 pF on node A (the mirror's gates and the Mcp pair's share) against 1.54 mS at 0.55 V, tt gives node A's own time constant as about 0.5 ns. Six fingers of 20/0.2 um a side cut the mirror's gate area from 50 to 24 um2 a side, and the same current then gives a V_SG about 5 mV higher at ss_cold, 0.85 V, which McnA's headroom takes. The VCP replica (wrubber) went from 20 to 25 um so that VCP sits in the middle of the Mcp pair's window at ff_hot with the shorter mirror. The mirror's mismatch no longer reaches the output, because SO reads VIN in track and the held value in hold.
+
+Before choosing, the core_tau step (20 mV down to 0.55 V in track) was read node by node on the second-cut core (schematic, 63% times after the source's step at ss_cold / tt): VIN 0.15 / 0.14 ns, G3 0.22 / 0.20 ns, G1 0.31 / 0.27 ns, G4 0.41 / 0.37 ns, node A 0.82 / 0.76 ns, YA 0.99 / 0.95 ns, node B 1.36 / 1.33 ns and G2 1.44 / 1.39 ns. The input network (200 ohm into the input capacitor and the Mn gates behind S1, S2 and S4, with S2's one unit into Mn4's 0.14 pF) alone accounts for about 0.35 ns of node A's time, node A's own pole for about 0.47 ns, and the YA pole for about 0.13 ns; node B then lags node A by about 0.54 ns through the S3 and Mn2 gate loop. A budget of 0.35 ns for tau_A and tau_B is therefore out of reach with the mirror and the Mcp pair alone: the input path takes it before node A moves.
+
+The attempts (schematic, tau in ns at ss_cold / ff_hot unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror, Mcp pair, VCP replica
+     - tau_A
+     - tau_B
+     - Rows it broke
+   * - 6 x 20/0.2 um, Mcp 6 x 20/0.35 um, replica L 0.18 um
+     - 0.70 / 0.63
+     - 1.10 / 1.09
+     - headroom_mcp 37.6 mV at ff_hot, lambda_p share 4.77 mV, lambda_n share 0.81 mV
+   * - 6 x 20/0.2 um, Mcp 8 x 20/0.5 um, replica 28 um
+     - not kept
+     - not kept
+     - Mp2 headroom 47.9 mV at ff_hot, lambda_p 2.65 mV, lambda_n 0.754 mV
+   * - 6 x 20/0.2 um, Mcp 8 x 20/0.5 um, replica 25 um
+     - 0.676 / 0.600 (tt 0.615)
+     - 1.131 / 1.144 (tt 1.094)
+     - node A overshoot 3.3, 2.0 and 10.4% at tt, ss_cold and ff_hot; headroom_mcn 49.9 mV at ss_cold, lambda_n 0.754 mV at ff_hot; power 1.76 mW at tt
+   * - 8 x 20/0.2 um, replica 22 um
+     - 0.715 / 0.653
+     - 1.20 / 1.24
+     - headroom_mcp 27.8 mV at ff_hot, lambda_p 2.96 mV, lambda_n 0.80 mV
+   * - 6 x 20/0.2 um, replica 25 um, shift resistor 25.7 um
+     - not run
+     - not run
+     - headroom_mcn 53.8 mV, lambda_n 0.786 mV at ff_hot, settling 1.55 mV at ss_cold
+
+The third line was kept. Its two marginal misses came from VCN: with the buffer's follower cut to eight fingers (previous subsection) VCN rose further, and McnA had 32.8 mV at ss_cold, 0.85 V. The cause is the replica of node B in the buffer, a diode of follower fingers that must run at the follower's current density so that it sits at the buffer's input; with three replica fingers for eight followers the replica sat about 20 mV high. Two replica fingers for eight followers keep the second cut's ratio (three for twelve). The shift resistor then trades McnA's headroom at ss_cold against the lambda_n share at ff_hot (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica fingers, shift resistor length
+     - McnA headroom at ss_cold, 0.85 V
+     - lambda_n share at ff_hot
+   * - 3, 26.6 um
+     - 32.8 mV
+     - 0.638 mV
+   * - 3, 24.5 um
+     - 42.0 mV
+     - 0.690 mV
+   * - 3, 23.6 um
+     - 45.9 mV
+     - 0.716 mV
+   * - 2, 26.6 um (kept)
+     - 50.4 mV
+     - 0.741 mV
+   * - 2, 25.2 um
+     - 56.6 mV
+     - 0.789 mV
+
+Both rows are met on the kept line with under 1 mV to spare; a third knob (node A's level, set by the mirror's V_SG) would be needed to widen that window.
+
+Layout
+------
+
+layout/sv_core.tcl keeps the second cut's floorplan. Ssb and Ssa stand one pitch beyond the VIN riser, level with the unit switches on their gate side, and face each other across SO, whose own strap on metal 2 keeps it off the held gate buses; the SO pin is the last port. The mirror row is drawn with six fingers a side of 20/0.2 um, Ssa at 11 um and Ssb at 4 um. Node B, G1 to G4, A, XA and XB carry labels, so the extracted netlist names them. The core is DRC clean in Magic and KLayout with an LVS match, 4580.5 um2, and the four planted faults are caught; the PH1-stuck, switch-weighting and S3-on-G3 patches were regenerated for the sense node's netlist, and the layout patch applies unchanged (``signoff run signoff/sv_core.toml`` and ``signoff run signoff/akisvtrackhold.toml``). The wiring capacitance that Magic extracts on each internal node, summed over its coupling capacitors: node A 92.3 fF, node B 82.1 fF, YA 55.5 fF, YB 55.2 fF, XB 48.1 fF, XA 47.5 fF, G2 24.8 fF, G4 21.4 fF, G1 20.9 fF, G3 20.6 fF, SO 4.0 fF.
+
+The kept cut
+------------
+
+Mirror 6 x 20/0.2 um a side, Mcp pair 8 x 20/0.5 um a side, VCP replica 25 um, Ssa 11/0.15 um, Ssb 4/0.15 um, follower and bootstrap eight fingers each, the replica of node B two fingers, shift resistor 26.6 um. On the extracted core (``signoff run`` on both configurations, the run that CI makes) every locked row is met except settling: hold error -0.38, -0.16 and -1.07 mV at tt, ss_cold and ff_hot (within 1.19 mV at every level), sigma 0.16 mV over 30 samples against 4.59 mV with the output at node B, gain error -1.36, -2.01 and -2.04%, droop within 0.92 mV, sfdr 50.3, 47.1 and 50.1 dB, power 1.77 mW at tt, function within 1.79 mV, stability 0%. Settling is 4.29 mV (rising) and 1.52 mV (falling) at ss_cold and 1.31 mV (falling) at tt, against 9.94, 0.55 and 3.64 mV on the second cut. tau_A is 0.71, 0.78 and 0.69 ns (node A's overshoot 2.8, 2.2 and 6.3%) and tau_B 1.31, 1.34 and 1.36 ns, against 0.84 to 0.90 ns and 1.68 to 1.80 ns before.
+
+Rows that this cut moved the wrong way, each on the pending list: buffer_slope now misses at ss_cold (-1.80%) beside ff_hot (-2.13%), from the bootstrap cut; track_offset_lambda_p at ff_hot went from 2.35 to 2.60 mV with the shorter mirror. headroom_mcn (50.5 mV at ss_cold) and the lambda_n share (0.74 mV at ff_hot) are met with little to spare. The new rows are met: track_loop_overshoot at most 3.9% and hold_offset_lambda within 0.09 mV at every corner and level. hold_loop_overshoot still misses at ss_cold, 0.85 V (52.9%); SO overshoots 67.0% and VOUT 48.5% on that injection.
+
+The model was characterised again on this core: its acquisition lead from the CLK edge at 0.60, 0.70 and 0.80 V is 1.46, 0.98 and 0.70 ns at tt, 1.38, 0.86 and 0.43 ns at ss_cold and 1.65, 1.20 and 0.91 ns at ff_hot, the agreement over the ramp 0.32, 0.31 and 0.45 mV, and its 4096-sample SFDR 50.9, 47.6 and 50.8 dB against the 54 dB stretch row (``signoff run signoff/akisvtrackhold.toml``, extracted core).
+
+15 Not run
 ==========
 
-No core-only sine at ss_cold has been run for this cut, and mismatch was run through the hold bench only. The model is characterised at the three sign-off corners without mismatch. The noise estimate (bench/noise.spice) and the crossings (doc/crossings.rst) are described in the datasheet.
+No core-only sine at ss_cold has been run for this cut, and mismatch was run through the hold bench only. The compact redraw of the core (DR-27) is not drawn, so the drawn node capacitances of section 14 stand. The model is characterised at the three sign-off corners without mismatch. The noise estimate (bench/noise.spice) and the crossings (doc/crossings.rst) are described in the datasheet.

@@ -5,7 +5,7 @@ akisvtrackhold design review
 1 Findings
 ==========
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 to DR-20 were found in the second cut's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures, except the state of DR-2, which is from this revision's model and sfdr benches; rows DR-10 to DR-20 quote ``signoff sim`` runs of this revision of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
+The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 to DR-20 were found in the second cut's own runs, and a review of the second cut's revision added DR-21 to DR-27. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures, except the state of DR-2, which is from this revision's model and sfdr benches (extracted core); rows DR-10 to DR-20 quote ``signoff sim`` runs of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise; rows DR-21 to DR-27 quote the third cut's ``signoff run`` of both configurations (extracted core) unless they say otherwise. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The acquisition lead 3 tau_A + 2 tau_B - tau_G1 varies with the signal and sets HD2.
      - serious
      - Locked tone moved to 1/64 of fs. The lead is measured by the model bench and carried by the model.
-     - model bench: lead from the CLK edge 1.90, 1.28 and 0.90 ns at 0.60, 0.70 and 0.80 V at tt (1.85 to 0.78 ns at ss_cold, 2.19 to 1.23 ns at ff_hot), a fitted variation of 1.44 to 1.60 ns over 0.55 to 0.85 V. sfdr row met, 47.5, 46.8 and 46.2 dB; 31.3 dB at 7/64 of fs at tt (doc/plots/sfdr_7_64.png); sfdr_model stretch row missed, 48.0, 47.9 and 46.5 dB. The core-only sine at ss_cold was not run.
+     - model bench: lead from the CLK edge 1.46, 0.98 and 0.70 ns at 0.60, 0.70 and 0.80 V at tt (1.38 to 0.43 ns at ss_cold, 1.65 to 0.91 ns at ff_hot). sfdr row met, 50.3, 47.1 and 50.1 dB; 33.6 dB at 7/64 of fs at tt (doc/plots/sfdr_7_64.png); sfdr_model stretch row missed, 50.9, 47.6 and 50.8 dB. The core-only sine at ss_cold was not run.
    * - DR-3
      - Settling residues on node A (three times) and G2 (twice) multiply at ss_cold, VIN = 0.55 V.
      - serious
@@ -122,6 +122,41 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - The model bench measures the lead from three slow ramps, and the model samples its tracked input plus the lead times the input's slope.
      - model bench: agreement 0.43, 0.44 and 0.38 mV at tt, ss_cold and ff_hot against 1.5 mV (design notes, section 13).
+   * - DR-21
+     - The hold error read at node B is the track offset: the held value returns to VIN whatever the mismatch, while node B carries the cell's track offset d in track. On the second cut the sigma row (4.59 mV over 30 samples) was met by the draw and the hold error at ff_hot (-3.21 mV) was the channel-length share of d.
+     - serious
+     - The output from a sense node SO: VIN through Ssa in track, node B through Ssb in hold.
+     - hold and its sigma run, extracted: hold error -0.38, -0.16 and -1.07 mV at tt, ss_cold and ff_hot and within 1.19 mV at 0.55, 0.70 and 0.85 V; sigma 0.16 mV over 30 samples. Met.
+   * - DR-22
+     - G1 is the wrong output node: the buffer on G1 loads S1 and becomes the hold loop's second pole (G1 57.4 mV off after the rising step at ss_cold in a trial).
+     - serious
+     - The sense node SO with its own switches Ssa (VIN, PH1) and Ssb (node B, PH2), outside the weighting.
+     - settle, droop and hold_loop, extracted: droop within 0.92 mV at every corner (met); settling 4.29 and 1.52 mV at ss_cold and 1.31 mV at tt (open, pending); hold_loop at 0.85 V prints SO (14.5, 67.0, 5.3%) and VOUT (6.0, 48.5, 2.2%) beside node B (9.4, 52.9, 3.5%; open at ss_cold, pending).
+   * - DR-23
+     - A wider unit for every switch repeats a measured miss: two and three S5 units missed droop and sfdr at ff_hot through S5's signal-dependent charge.
+     - serious
+     - S1 and S5 keep one unit each, as the technique weights them; the output's load goes to Ssa and Ssb, whose widths no weighting binds.
+     - droop and sfdr, extracted: droop at ff_hot -0.74 and -0.29 mV, sfdr at ff_hot 50.1 dB. Met.
+   * - DR-24
+     - A third of the mirror gate leaves tau_A near 0.65 ns, since node A's loop also closes through YA and the input network takes its share before node A moves.
+     - serious
+     - Mirror cut to 6 x 20/0.2 um a side with the VCP replica at 25 um; core_tau prints node A's overshoot beside tau_A. The waveforms put about 0.35 ns of tau_A in the input network, so 0.35 ns is out of reach with the mirror and the Mcp pair alone (design notes, section 14).
+     - core_tau, extracted: tau_A 0.71, 0.78 and 0.69 ns, node A's overshoot 2.8, 2.2 and 6.3%, tau_B 1.31, 1.34 and 1.36 ns; power 1.77 mW at tt. Open, pending with five recorded cuts.
+   * - DR-25
+     - Benches that take node B from the OUT port would read the output node once the port moves.
+     - serious
+     - Node B, G1 to G4, A, XA and XB are labelled in the layout and probed by hierarchical name in core_tau, hold_loop, headroom, noise, hold, track_offset, track_loop and hold_offset; a missing name stops the bench.
+     - port move alone at tt (schematic, Ssa and Ssb shorted): hold error -0.474 mV, tau_A 0.729 ns, tau_B 1.472 ns, lambda shares 0.400 and 0.142 mV, Mn headroom 87 mV, equal to the second cut's. Done.
+   * - DR-26
+     - The locked stability row no longer sees the track loop: its step passes through Ssa and the buffer.
+     - serious
+     - A project row on node B, PH1 held on, 30 mV steps about 0.55, 0.70 and 0.85 V (track_loop_overshoot, at most 10%), and hold_offset_lambda for the held value's channel-length offset.
+     - track_loop and hold_offset, extracted: overshoot at most 2.4, 1.8 and 3.9% at tt, ss_cold and ff_hot; G1 - VIN in hold within 0.02, 0.06 and 0.09 mV. Met.
+   * - DR-27
+     - Extracted capacitance turns the schematic's settling into a miss: on the second cut the falling step at tt ended 0.82 mV off on the schematic, 3.64 mV extracted and 0.86 mV with every extracted capacitor removed.
+     - serious
+     - A compact floorplan with node B at most about 25 fF and XA and XB at most about 20 fF each. Not drawn in this revision, which keeps the present floorplan.
+     - node capacitances read from this extraction (design notes, section 14): node A 92 fF, node B 82 fF, XA and XB 48 fF. Open; settling pending.
 
 2 Fixes not taken
 =================

@@ -246,7 +246,7 @@ def test_row_figure_by_row_and_corner():
 def test_run_must_name_the_extracted_core(tmp_path):
     (tmp_path / "cells.spice").write_text("* sv_core, extracted by Magic\n.subckt sv_core\n")
     make_plots.check_extracted(tmp_path)
-    (tmp_path / "cells.spice").write_text(".subckt sv_core VDD VSS VIN PH1 PH2 VCN VCP VBB OUT\n")
+    (tmp_path / "cells.spice").write_text(".subckt sv_core VDD VSS VIN PH1 PH2 VCN VCP VBB SO\n")
     with pytest.raises(make_plots.PlotError):
         make_plots.check_extracted(tmp_path)
     with pytest.raises(make_plots.PlotError):
