@@ -358,7 +358,8 @@ set unit_lower [fet $nmos $wf $lf 1 0 1]
 set cascode_n  [fet $nmos $wcn $lcn 1 1 0]
 set switch     [fet $nmos $ws $ls 1 1 0]
 set sense_w    [dict create Ssa $wssa Ssb $wssb]
-set sense_cell [dict create Ssa [fet $nmos $wssa $ls 1 1 0] Ssb [fet $nmos $wssb $ls 1 1 0]]
+set sense_cell {}
+dict for {name w} $sense_w { dict set sense_cell $name [fet $nmos $w $ls 1 1 0] }
 set mirror     [fet sky130_fd_pr__pfet_01v8 $wp $lp $nf_mp 1 0]
 set cascode_p  [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 2 1 0]
 set dummy_p    [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 1 1 0]
