@@ -109,12 +109,18 @@ XRsh    shift   replica VSS     sky130_fd_pr__res_high_po_0p69 l={lsh}
 
 * The natives sit in the substrate. Diode and follower carry the same density
 * and their sources sit within about 35 mV of each other, so their body effects cancel.
-XMnva   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ VCN follower, 3 I_ref
+XMnva   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ VCN follower, six fingers at the diode's density, 6 I_ref
 XMnvb   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMnvc   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMkva   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMnvd   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnve   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnvf   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMkva   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ six units: at three VCN still fell 40 mV/ns at the ss_cold sampling edge after a falling step
 XMkvb   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 XMkvc   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkvd   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkve   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkvf   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 
 * ---------------------------------------------------------------------------
 * VCN floor

@@ -17,9 +17,10 @@
 .param lcp = 0.5    $ gain near 35; 0.35 um halved it and doubled the lambda_p share at ff_hot, 1 um made node A ring
 .param ws  = 1      $ unit switch, the one width that met the function row at every corner (design notes section 4)
 .param ls  = 0.15
-.param wssa = 11    $ VIN to SO: its charge at the PH1 fall offsets the PH2 kick of Ssb; droop at ss_cold, 125 C, 0.55 / 0.85 V: -1.54 / 0.04 mV at 8 um, -0.93 / -0.88 at 11, -0.72 / -1.19 at 12 (extracted)
+.param wssa = 11    $ VIN to SO: its charge at the PH1 fall offsets the PH2 kick of Ssb; droop at ss_cold, 125 C, 0.55 / 0.85 V: -1.54 / 0.04 mV at 8 um, -0.93 / -0.88 at 11, -0.72 / -1.19 at 12 (third cut's layout, extracted)
 .param wssb = 4     $ node B to SO, 4/0.15 um; 8 um added 0.9 mV of droop at ss_cold, 0.55 V, 125 C (design notes section 14)
 .param wff = 2      $ about 9 fF across S5; 18 to 50 fF damped the hold loop a little and slowed settling
+.param wso = 6      $ about 77 fF from G1 to SO; rising settling at ss_cold 2.2 mV at 9 fF and 1.1 mV at 55 fF (schematic), about 1 mV a micrometre of wso
 .param win = 12     $ about 300 fF on VIN, takes the switches' charge at the sampling edge
 
 * ---------------------------------------------------------------------------
@@ -99,7 +100,7 @@ XMn4c  XA   G4   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29
 XMn4d  XA   G4   VSS  VBB  sky130_fd_pr__nfet_01v8_lvt  W={wf}  L={lf}  ad={0.29*wf}  as={0.29*wf}  pd={2*(wf+0.29)}  ps={2*(wf+0.29)}
 
 * ---------------------------------------------------------------------------
-* Unit switches, S1 = S2 = S5 = 1, S3 = 3, S4 = 2
+* Unit switches, S2 = 1, S3 = 3, S4 = 2 on the held gates, S1 = 1, S5 = 2
 * ---------------------------------------------------------------------------
 XS1    VIN  PH1  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS2    VIN  PH1  G4   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
@@ -108,7 +109,8 @@ XS3b   B    PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29
 XS3c   B    PH1  G2   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS4a   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 XS4b   VIN  PH1  G3   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
-XS5    B    PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}  $ one unit: two to four damp the hold loop and cost the sfdr or the droop row
+XS5a   B    PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}  $ two units: S5's resistance on G1 is the hold loop's second pole, and one unit overshot 30% at ss_cold, 0.85 V
+XS5b   B    PH2  G1   VBB  sky130_fd_pr__nfet_01v8_lvt  W={ws}  L={ls}  ad={0.29*ws}  as={0.29*ws}  pd={2*(ws+0.29)}  ps={2*(ws+0.29)}
 
 * ---------------------------------------------------------------------------
 * Sense switches, SO is VIN in track and node B in hold
@@ -118,9 +120,20 @@ XSsb   B    PH2  SO   VBB  sky130_fd_pr__nfet_01v8_lvt  W={wssb} L={ls}  ad={0.2
 
 * hold-loop damping
 * The capacitor lets G1 follow B above the loop's crossover, where S5 alone
-* lags. It carries no charge in either phase, because G1 sits at B in hold
-* and both sit at VIN in track.
+* lags, and in track it damps the track loop through Mn1. It carries no
+* charge in either phase, because G1 sits at B in hold and both sit at VIN
+* in track.
 XCff   G1   B    sky130_fd_pr__cap_mim_m3_1  w={wff} l={wff}
+
+* G1's track path
+* One unit switch leaves G1 behind VIN at ss_cold after a rising step, and
+* the X nodes, rising behind VCN, lift the Mn gates. The capacitor puts part
+* of SO's step, which is VIN's, straight onto G1 and slows the rest through
+* S1, so that G1 ends the track phase a little low and cancels the lift.
+* The balance moves by about 1 mV a micrometre of wso at ss_cold and hardly
+* at tt and ff_hot. It carries no charge in either phase: SO sits at VIN in
+* track and at node B, which is G1, in hold.
+XCso   G1   SO   sky130_fd_pr__cap_mim_m3_1  w={wso} l={wso}
 
 * input decoupling
 * The channel charge of S1, S2 and S4 leaves through VIN while the edge falls.

@@ -5,14 +5,14 @@ akisvtrackhold datasheet
 1 Design
 ========
 
-akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor, in SKY130 at 1.8 V and 100 MS/s. It holds its sample on MOS gates alone, with no hold capacitor and no trim. The core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S1 = S2 = S5 = 1, S3 = 3 and S4 = 2 cancel the clock feedthrough in the held current sum. NMOS cascodes on VCN and common-gate PMOS devices on VCP give both sides of the cell equal drain voltages. Mn1 to Mn4 and their cascodes share an isolated p-well whose forward bias falls with temperature. The output is taken from a sense node SO, joined to VIN in track by a switch Ssa on PH1 and to the cell's node B in hold by a switch Ssb on PH2; neither enters the weighting, and the held output carries none of the cell's track offset. A bootstrapped pfet_01v8_lvt source follower lifts SO to VOUT and drives the ADC's StrongARM comparator.
+akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor, in SKY130 at 1.8 V and 100 MS/s. It holds its sample on MOS gates alone, with no hold capacitor and no trim. The core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S2 = 1, S3 = 3 and S4 = 2 on the held gates cancel the clock feedthrough in the held current sum, with one unit of S1 onto G1 and two of S5 closing the hold loop. Two capacitors sit on G1: Cff (9 fF) to node B, which damps both of the cell's loops, and Cso (77 fF) to SO, which carries part of the input's step onto G1 in track. NMOS cascodes on VCN and common-gate PMOS devices on VCP give both sides of the cell equal drain voltages. Mn1 to Mn4 and their cascodes share an isolated p-well whose forward bias falls with temperature. The output is taken from a sense node SO, joined to VIN in track by a switch Ssa on PH1 and to the cell's node B in hold by a switch Ssb on PH2; neither enters the weighting, and the held output carries none of the cell's track offset. A bootstrapped pfet_01v8_lvt source follower lifts SO to VOUT and drives the ADC's StrongARM comparator.
 
 The IP has four blocks, each one hand-written SPICE file in cells/.
 
 ========== ==========================================================================
 Block      Contents
 ========== ==========================================================================
-sv_core    SV cell with cascodes, switch arrays and the sense switches, drawn (4580.5 um2)
+sv_core    SV cell with cascodes, switch arrays and the sense switches, drawn (4531.2 um2)
 sv_clkgen  non-overlapping PH1 and PH2 from CLK, PH1 high while CLK is high
 sv_bias    beta multiplier on res_high_po with start-up, VBP, VCP, VBN and VBB
 sv_buffer  bootstrapped PMOS follower, its pull-up, and the VCN follower
@@ -81,38 +81,36 @@ The following table gives every row of the specification.
 ======================== ================= ============ ============ ============
 Row                      Limit             tt           ss_cold      ff_hot
 ======================== ================= ============ ============ ============
-hold_error               within 4 mV       -0.38 mV     -0.16 mV     -1.07 mV
-hold_error_sigma         at most 5 mV      0.16 mV      --           --
-gain_error               within 3%         -1.36%       -2.01%       -2.04%
-settling, rising step    within 1 mV       -0.17 mV     4.29 mV      -0.25 mV
-                                                        missed
-settling, falling step   within 1 mV       1.31 mV      1.52 mV      0.48 mV
-                                           missed       missed
-droop, 0.55 V at 125 C   within 1.5 mV     -0.84 mV     -0.92 mV     -0.74 mV
-droop, 0.85 V at 125 C   within 1.5 mV     -0.26 mV     -0.91 mV     -0.29 mV
-sfdr, 1/64 of fs         at least 44 dB    50.3 dB      47.1 dB      50.1 dB
-power                    at most 2.2 mW    1.77 mW      --           --
-function_tt              at most 5 mV      1.35 mV      --           --
-function                 at most 5 mV      1.35 mV      1.79 mV      1.07 mV
+hold_error               within 4 mV       0.13 mV      0.23 mV      -0.25 mV
+hold_error_sigma         at most 5 mV      0.19 mV      --           --
+gain_error               within 3%         -1.43%       -1.92%       -2.19%
+settling, rising step    within 1 mV       0.35 mV      0.43 mV      -0.06 mV
+settling, falling step   within 1 mV       0.26 mV      0.67 mV      0.21 mV
+droop, 0.55 V at 125 C   within 1.5 mV     -0.80 mV     -1.29 mV     -0.53 mV
+droop, 0.85 V at 125 C   within 1.5 mV     -0.24 mV     0.25 mV      -0.26 mV
+sfdr, 1/64 of fs         at least 44 dB    52.2 dB      48.3 dB      52.0 dB
+power                    at most 2.2 mW    1.81 mW      --           --
+function_tt              at most 5 mV      1.30 mV      --           --
+function                 at most 5 mV      1.30 mV      1.85 mV      1.21 mV
 stability                at most 10%       0%           0%           0%
 startup_settle           at most 5 us      0 us         2.4 us       0 us
 startup_current          at least 1 uA     68.9 uA      49.9 uA      99.7 uA
-model_agreement          at most 1.5 mV    0.32 mV      0.31 mV      0.45 mV
-sfdr_model (stretch)     at least 54 dB    50.9 dB      47.6 dB      50.8 dB
+model_agreement          at most 1.5 mV    0.30 mV      0.22 mV      0.42 mV
+sfdr_model (stretch)     at least 54 dB    52.8 dB      49.6 dB      52.5 dB
                                            missed       missed       missed
-hold_error_2mv (stretch) within 2 mV       -0.38 mV     -0.16 mV     -1.07 mV
+hold_error_2mv (stretch) within 2 mV       0.13 mV      0.23 mV      -0.25 mV
 ======================== ================= ============ ============ ============
 
-The sigma row is a fixed-seed mismatch run of 30 samples at tt; with the output on SO the cell's mismatch no longer reaches the held output (4.59 mV with the output at node B). The stability row's step passes through Ssa and the buffer; node B's track loop has its own row, track_loop_overshoot (section 4.2). Power is the whole IP's supply power during the sfdr run. The model rows are on the behavioural model, characterised from the extracted core at each corner (section 6).
+The sigma row is a fixed-seed mismatch run of 30 samples at tt; with the output on SO the cell's mismatch no longer reaches the held output (4.59 mV on the third cut's core with the output at node B). The stability row's step passes through Ssa and the buffer; node B's track loop has its own row, track_loop_overshoot (section 4.2). Power is the whole IP's supply power during the sfdr run. The model rows are on the behavioural model, characterised from the extracted core at each corner (section 6).
 
 The hold error at the ends of the range comes from the hold bench's two more track-and-holds.
 
 ============ ============ ============ ============
 Input        tt           ss_cold      ff_hot
 ============ ============ ============ ============
-0.55 V       -0.50 mV     0.06 mV      -1.19 mV
-0.70 V       -0.38 mV     -0.16 mV     -1.07 mV
-0.85 V       -0.02 mV     -0.19 mV     -0.66 mV
+0.55 V       0.11 mV      0.35 mV      -0.19 mV
+0.70 V       0.13 mV      0.23 mV      -0.25 mV
+0.85 V       0.41 mV      0.37 mV      -0.12 mV
 ============ ============ ============ ============
 
 4.2 Budget rows of the blocks
@@ -130,27 +128,27 @@ clkgen_track_time               at least 4.4 ns   4.80 ns    4.74 ns    4.82 ns
 buffer_slope                    within 1.5%       -1.45%     -1.80%     -2.13%
                                                              missed     missed
 buffer_headroom                 at most 1.60 V    1.351 V    1.547 V    1.121 V
-buffer_drift                    within 0.2 mV     0.12 mV    --         0.14 mV
+buffer_drift                    within 0.2 mV     0.15 mV    --         0.16 mV
 strongarm_load_decides          1                 1          1          1
-track_offset_lambda_p           within 0.75 mV    0.49 mV    -0.40 mV   2.60 mV
+track_offset_lambda_p           within 0.75 mV    0.49 mV    -0.40 mV   2.58 mV
                                                                         missed
-track_offset_lambda_n           within 0.75 mV    0.16 mV    -0.18 mV   0.74 mV
-headroom_mn                     at least 50 mV    89 mV      71 mV      70 mV
-headroom_mcn                    at least 50 mV    214 mV     50.5 mV    140 mV
-headroom_mp                     at least 50 mV    150 mV     204 mV     57 mV
+track_offset_lambda_n           within 0.75 mV    0.16 mV    -0.18 mV   0.66 mV
+headroom_mn                     at least 50 mV    89 mV      71 mV      84 mV
+headroom_mcn                    at least 50 mV    214 mV     50.5 mV    127 mV
+headroom_mp                     at least 50 mV    150 mV     204 mV     56 mV
 headroom_mcp                    at least 50 mV    268 mV     263 mV     63 mV
-hold_loop_overshoot             at most 10%       9.4%       52.9%      3.5%
+hold_loop_overshoot             at most 10%       3.6%       13.1%      4.1%
                                                              missed
-track_loop_overshoot            at most 10%       2.4%       1.8%       3.9%
-hold_offset_lambda              within 0.75 mV    -0.02 mV   -0.06 mV   0.09 mV
-model_pedestal                  within 4 mV       -0.38 mV   -0.23 mV   -1.01 mV
-core_tau_a                      at most 0.35 ns   0.71 ns    0.78 ns    0.69 ns
+track_loop_overshoot            at most 10%       3.7%       2.1%       8.5%
+hold_offset_lambda              within 0.75 mV    -0.02 mV   -0.06 mV   0.08 mV
+model_pedestal                  within 4 mV       0.13 mV    0.21 mV    -0.20 mV
+core_tau_a                      at most 0.35 ns   0.63 ns    0.69 ns    0.62 ns
                                                   missed     missed     missed
-core_tau_b                      at most 0.35 ns   1.31 ns    1.34 ns    1.36 ns
+core_tau_b                      at most 0.35 ns   1.09 ns    1.12 ns    1.15 ns
                                                   missed     missed     missed
 =============================== ================= ========== ========== ==========
 
-The core_tau rows are sv_core's own configuration; core_tau also prints node A's overshoot on its step, 2.8%, 2.2% and 6.3%. The hold loop's step at 0.55 V is monotonic at every corner; the figure is the 0.85 V step's, on node B, and at 0.85 V SO overshoots 14.5%, 67.0% and 5.3% and VOUT 6.0%, 48.5% and 2.2%. track_loop_overshoot is node B's overshoot with PH1 held on after 30 mV steps about 0.55, 0.70 and 0.85 V, and hold_offset_lambda is G1 - VIN in hold at DC at the same levels; each gives its worst level.
+The core_tau rows are sv_core's own configuration; core_tau also prints node A's overshoot on its step, 3.1%, 1.9% and 9.0%. The hold loop's step at 0.55 V is monotonic at every corner; the figure is the 0.85 V step's, on node B, and at 0.85 V SO overshoots 8.2%, 23.4% and 6.3% and VOUT 1.5%, 11.0% and 2.5%. track_loop_overshoot is node B's overshoot with PH1 held on after 30 mV steps about 0.55, 0.70 and 0.85 V, and hold_offset_lambda is G1 - VIN in hold at DC at the same levels; each gives its worst level.
 
 4.3 Spectra and curves
 ----------------------
@@ -161,21 +159,33 @@ The plots in doc/plots/ are made by ``make plots`` (doc/plots/make_plots.py), wh
 Plot                   Content
 ====================== ==============================================================
 transfer.png           held VOUT at 13 DC levels, with the error from the end-point
-                       line (at most 0.20 mV, end-point gain error -1.25%)
+                       line (at most 0.19 mV, end-point gain error -1.31%)
 settle.png             VOUT after the 300 mV steps at a track start, first held
-                       sample -0.17 mV (rising) and 1.31 mV (falling) off
-sfdr_1_64.png          64 held samples at 1.5625 MHz, SFDR 50.3 dB set by H2
-sfdr_7_64.png          64 held samples at 10.9375 MHz, SFDR 33.6 dB set by H2
-sfdr_model_4096.png    the model's 4096 samples at 65/4096 of fs, SFDR 50.9 dB
+                       sample 0.35 mV (rising) and 0.26 mV (falling) off
+sfdr_1_64.png          64 held samples at 1.5625 MHz, SFDR 52.2 dB set by H2
+sfdr_7_64.png          64 held samples at 10.9375 MHz, SFDR 35.6 dB set by H2
+sfdr_model_4096.png    the model's 4096 samples at 65/4096 of fs, SFDR 52.8 dB
 sv_core_layout.png     the drawn core
 ====================== ==============================================================
 
-The second harmonic at both tones comes from the cell's acquisition lead, which falls with the input level (section 6). At 7/64 of fs the input moves seven times faster, and the SFDR is 33.6 dB at tt; this tone is not a row of the specification.
+The second harmonic at both tones comes from the cell's acquisition lead, which falls with the input level (section 6). At 7/64 of fs the input moves seven times faster, and the SFDR is 35.6 dB at tt; this tone is not a row of the specification.
 
 5 Layout
 ========
 
-sv_core is drawn by layout/sv_core.tcl in Magic from the kit's device generators, with Mn1 to Mn4 in half-unit fingers placed common-centroid in two rows with dummies, and the cell in its own deep n-well. Its area is 4580.5 um2 (sv_core.area_um2). The sense switches Ssa (11/0.15 um) and Ssb (4/0.15 um) stand beyond the switch row with SO on its own strap, and node B, G1 to G4, A, XA and XB are labelled. Magic's full DRC and KLayout's deck find no error, netgen matches the extracted netlist to cells/sv_core.spice, and every row bench simulates the capacitance-only extraction.
+sv_core is drawn by layout/sv_core.tcl in Magic from the kit's device generators, in 4531.2 um2 (sv_core.area_um2). The PMOS well, with the mirror under the Mcp pair, stands beside the cell's own deep n-well, where McnA, the two common-centroid rows of Mn1 to Mn4 with their dummies, McnB and the switch row rise in that order, so that node B joins Mcp1, McnB and the switch drains at one level. Each cascode is one generator cell on shared diffusion with its strips on li. The sense switches Ssa (11/0.15 um) and Ssb (4/0.15 um), Cso (6 x 6 um) and Cff (2 x 2 um) sit left of the switch row beside node B's and G1's trunks, and the held gates' trunks run on the right. Node B, G1 to G4, A, XA and XB are labelled. The following table gives the extracted wiring capacitance of the internal nodes, summed over the capacitors that name each node (``signoff run signoff/sv_core.toml``).
+
+============ ========
+Node         Wiring
+============ ========
+node B       28.7 fF
+node A       38.0 fF
+XA, XB       20.0 fF, 20.4 fF
+G1 to G4     22.6, 22.1, 18.5, 21.1 fF
+SO           11.3 fF
+============ ========
+
+Magic's full DRC and KLayout's deck find no error, netgen matches the extracted netlist to cells/sv_core.spice, and every row bench simulates the capacitance-only extraction.
 
 6 Behavioural model
 ===================
@@ -185,20 +195,20 @@ model/sv_trackhold.sv is a timed real-number SystemVerilog model that runs in Ic
 =================================== ============ ============ ============
 Parameter                           tt           ss_cold      ff_hot
 =================================== ============ ============ ============
-offset, VOUT - VIN in track         502.53 mV    700.35 mV    273.73 mV
-pedestal at 0.70 V                  -0.38 mV     -0.23 mV     -1.01 mV
-linear term of the cubic            -1.17%       -1.57%       -1.78%
-quadratic term                      0.006 /V     -0.027 /V    0.013 /V
-cubic term                          -0.076 /V2   -0.176 /V2   -0.099 /V2
-cubic fit residual, 7 levels        0.02 mV      0.07 mV      0.07 mV
-tau, rising and falling steps       0.53, 0.34   0.69, 0.35   0.43, 0.33
+offset, VOUT - VIN in track         502.53 mV    700.34 mV    273.73 mV
+pedestal at 0.70 V                  0.13 mV      0.21 mV      -0.20 mV
+linear term of the cubic            -1.29%       -1.25%       -2.02%
+quadratic term                      0.007 /V     -0.023 /V    0.012 /V
+cubic term                          -0.050 /V2   -0.279 /V2   -0.059 /V2
+cubic fit residual, 7 levels        0.02 mV      0.09 mV      0.03 mV
+tau, rising and falling steps       0.53, 0.33   0.69, 0.33   0.43, 0.33
                                     ns           ns           ns
-acquisition lead at 0.70 V          1.48 ns      1.41 ns      1.64 ns
-lead slope over the input           -3.81 ns/V   -4.76 ns/V   -3.68 ns/V
-droop rate at 0.70 V                2.5 mV/us    17.9 mV/us   -16.1 mV/us
+acquisition lead at 0.70 V          1.21 ns      1.21 ns      1.31 ns
+lead slope over the input           -2.99 ns/V   -3.70 ns/V   -2.96 ns/V
+droop rate at 0.70 V                -0.6 mV/us   6.6 mV/us    -13.1 mV/us
 =================================== ============ ============ ============
 
-The lead is the model's, counted from its tracked input, which lags the input by tau. Over a 32-period ramp from 0.55 to 0.85 V the model's held samples agree with the transistors' within 0.32, 0.31 and 0.45 mV. Its 4096-sample SFDR at 65/4096 of fs (1.587 MHz) is 50.9, 47.6 and 50.8 dB, close to the transistors' 50.3, 47.1 and 50.1 dB at 1/64 of fs, and set by the same second harmonic. A model without the lead agreed only within 2.84 mV at tt on the second cut (design notes, section 13). The droop rate is the change from the normal held read to a read 20 ns later in an extended hold at 0.70 V; at ss_cold, where leakage is least, it is 17.9 mV/us (0.36 mV over those 20 ns), a cause that was not traced. The model's own test (model/sv_trackhold_test.sv, ``make model``) checks a DC level, a hold, a step and a ramp against the equations and fails on any unknown output.
+The lead is the model's, counted from its tracked input, which lags the input by tau. Over a 32-period ramp from 0.55 to 0.85 V the model's held samples agree with the transistors' within 0.30, 0.22 and 0.42 mV. Its 4096-sample SFDR at 65/4096 of fs (1.587 MHz) is 52.8, 49.6 and 52.5 dB, close to the transistors' 52.2, 48.3 and 52.0 dB at 1/64 of fs, and set by the same second harmonic. A model without the lead agreed only within 2.84 mV at tt on the second cut (design notes, section 13). The droop rate is the change from the normal held read to a read 20 ns later in an extended hold at 0.70 V; at ss_cold, where leakage is least, it is 6.6 mV/us (0.13 mV over those 20 ns), a cause that was not traced. The model's own test (model/sv_trackhold_test.sv, ``make model``) checks a DC level, a hold, a step and a ramp against the equations and fails on any unknown output.
 
 7 Noise estimate
 ================
@@ -210,22 +220,22 @@ The following table gives the estimates from ``signoff sim signoff/akisvtrackhol
 =================================== ========== ========== ==========
 Estimate                            tt         ss_cold    ff_hot
 =================================== ========== ========== ==========
-track noise at VOUT                 195        159        245
-sampled onto the held gates         903        759        1106
+track noise at VOUT                 191        155        239
+sampled onto the held gates         1037       861        1272
 kT/C hand check                     535        471        616
-hold noise at VOUT                  548        479        660
-follower and bias alone, hold       245        185        335
-one held read at VOUT               1046       888        1268
+hold noise at VOUT                  558        467        687
+follower and bias alone, hold       244        184        333
+one held read at VOUT               1165       970        1423
 =================================== ========== ========== ==========
 
-In track VOUT follows VIN through Ssa, so the cell's own noise is not in the track noise at VOUT. The sampled part exceeds kT/C because G2 samples node B, which carries the cell's channel noise. The poly resistors make noise in .noise: the buffer's level-shift resistor adds 16.8 uV and the bias resistor 14.6 uV to the track noise at VOUT at tt, and the bench prints no figure if either share is zero.
+In track VOUT follows VIN through Ssa, so the cell's own noise is not in the track noise at VOUT. The sampled part exceeds kT/C because G2 samples node B, which carries the cell's channel noise. The poly resistors make noise in .noise: the buffer's level-shift resistor adds 16.9 uV and the bias resistor 14.6 uV to the track noise at VOUT at tt, and the bench prints no figure if either share is zero.
 
 8 Crossings
 ===========
 
-``make crossings`` runs each block's shortest bench at six crossings that the sign-off corners leave out: ff at 1.7 V and 125 C, ss at 1.9 V and -40 C, tt with resistors and capacitors high and low, and sf and fs at tt supply. It is a make target outside CI, and doc/crossings.rst holds its results, misses included. Every block runs at every crossing, and all judged rows are met except two, each already on the pending list. The worst met figures are a hold error of -0.52 mV, 0% overshoot, 161 ps of non-overlap, 56 mV of Mn headroom, 56 mV of Mp headroom and 52 uA of bias current at start-up. track_offset_lambda_p misses at ff with 1.7 V and 125 C (1.56 mV) and at fs (0.79 mV) against 0.75 mV, and buffer_slope misses at ff with 1.7 V and 125 C (-2.25%), at tt with resistors and capacitors low (-1.54%) and at fs (-1.62%) against 1.5%.
+``make crossings`` runs each block's shortest bench at six crossings that the sign-off corners leave out: ff at 1.7 V and 125 C, ss at 1.9 V and -40 C, tt with resistors and capacitors high and low, and sf and fs at tt supply. It is a make target outside CI, and doc/crossings.rst holds its results, misses included. Every block runs at every crossing, and all judged rows are met except two, each already on the pending list. The worst met figures are a hold error of 0.21 mV, 0% overshoot, 161 ps of non-overlap, 71 mV of Mn headroom, 54 mV of Mp headroom and 52 uA of bias current at start-up. track_offset_lambda_p misses at ff with 1.7 V and 125 C (1.55 mV) and at fs (0.78 mV) against 0.75 mV, and buffer_slope misses at ff with 1.7 V and 125 C (-2.25%), at tt with resistors and capacitors low (-1.53%) and at fs (-1.61%) against 1.5%.
 
 9 Rows not met
 ==============
 
-The following rows miss at one or more corners and stand on signoff/pending with their causes and best figures: settling (ss_cold and tt), hold_loop_overshoot (ss_cold), track_offset_lambda_p (ff_hot), buffer_slope (ss_cold and ff_hot), core_tau_a and core_tau_b, and the stretch row sfdr_model. The design notes record the attempts on each.
+The following rows miss at one or more corners and stand on signoff/pending with their causes and best figures: hold_loop_overshoot (ss_cold), track_offset_lambda_p (ff_hot), buffer_slope (ss_cold and ff_hot), core_tau_a and core_tau_b, and the stretch row sfdr_model. The design notes record the attempts on each.

@@ -2,7 +2,7 @@
 akisvtrackhold design notes
 =========================================
 
-These notes keep each design failure met on the way to the first and second cuts, with its cause and fix, and the numbers that set the sizes. Sections 1 to 7 describe the first cut, sections 8 to 13 the cascoded second cut, and section 14 the third cut, whose output is taken from a sense node. Every figure is a schematic simulation by ``signoff sim`` unless it says otherwise. Figures marked "core bench" come from a core-only deck with bench-made phases and a 30 fF load, which was a working deck and is not part of the project.
+These notes keep each design failure met on the way to the first and second cuts, with its cause and fix, and the numbers that set the sizes. Sections 1 to 7 describe the first cut, sections 8 to 13 the cascoded second cut, section 14 the third cut, whose output is taken from a sense node, and section 15 the compact redraw of the core with the changes that it brought. Every figure is a schematic simulation by ``signoff sim`` unless it says otherwise. Figures marked "core bench" come from a core-only deck with bench-made phases and a 30 fF load, which was a working deck and is not part of the project.
 
 1 Core sizing
 =============
@@ -753,7 +753,161 @@ Rows that this cut moved the wrong way, each on the pending list: buffer_slope n
 
 The model was characterised again on this core: its acquisition lead from the CLK edge at 0.60, 0.70 and 0.80 V is 1.46, 0.98 and 0.70 ns at tt, 1.38, 0.86 and 0.43 ns at ss_cold and 1.65, 1.20 and 0.91 ns at ff_hot, the agreement over the ramp 0.32, 0.31 and 0.45 mV, and its 4096-sample SFDR 50.9, 47.6 and 50.8 dB against the 54 dB stretch row (``signoff run signoff/akisvtrackhold.toml``, extracted core).
 
-15 Not run
+15 Compact redraw of the core
+=============================
+
+The third cut's core was a column about 160 um tall, with node B, node A, XA and XB running most of its height between the NMOS quad and the PMOS mirror (DR-27). This section records the redraw, its node capacitances, and the three attempts on the settling row that followed on the drawn core. "Extracted" figures are from ``signoff sim signoff/akisvtrackhold.toml BENCH --corner CORNER`` on the drawn core of the revision named, "schematic" ones from the same command with ``--schematic`` on a working copy that differs in the change named.
+
+Floorplan
+---------
+
+The floorplan was drawn on paper first, as rows with their order and the run of each signal net, and then scripted in layout/sv_core.tcl with straight wires only.
+
+* The PMOS well stands left of the deep n-well, 4.6 um from it. Its lower row is the mirror, one generator cell of fourteen 20/0.2 um fingers with A B B A pairs and two end dummies, as before. Its upper row holds Mcp2 on the left and Mcp1 on the right, each one cell of eight 20/0.5 um fingers on shared diffusion, so that each drain strip serves two fingers.
+* The NMOS column rises from McnA through the two Mn rows to McnB and the switch row. Each cascode is one cell of eight 10/0.3 um fingers. Mn1 to Mn4 keep the common-centroid rows with end dummies and the tap row between them. McnB's and Mcp1's drain straps sit at one level, so node B is one metal 2 line from Mcp1 across the gap to McnB, a metal 3 trunk left of McnB up to the switch row, and the switch row's bus. McnA's drain runs level with the mirror's gate bars to the node A trunk in the gap between the wells, and Mcp2's drain drops onto the mirror's upper gate bar.
+* The cascodes carry no matched current, so they have no dummies. Their strips and the Mn fingers' strips stay on li, with an mcon and a via only where a strap crosses a strip of its own net (one strap a net across the middle of each cascode). The li adds about 25 ohm in series with each cascode net, against about 1 kohm of 1/gm, and keeps metal 1 of the drain strips from running beside the neighbouring source strips.
+* G1, node B, the sense switches and the two G1 capacitors sit on the left of the column, the held gates' trunks G2 to G4 on its right, 1.6 um apart, with the VSS trunk beyond them. Each Mn row's gate buses keep a VSS line between the G1 bus and the held gates' buses.
+* Cin stays above the deep n-well with the VIN riser beside the switch row.
+
+Node capacitances
+-----------------
+
+The wiring capacitance of each internal node was read from the extracted netlist that ``signoff run signoff/sv_core.toml`` writes (build/signoff/sv_core/netlists/sv_core.spice) as the sum of every extracted capacitor that names the node. The second cut's figures come from the same procedure on a clone of its revision (75ca4b7), where node B is the output port OUT; the third cut's are those of section 14. The redraw's figures are from the kept layout.
+
+The following table lists them in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Second cut
+     - Third cut
+     - Redraw
+   * - node B
+     - 80.6
+     - 82.1
+     - 28.7
+   * - node A
+     - 103.4
+     - 92.3
+     - 38.0
+   * - XA
+     - 47.5
+     - 47.5
+     - 20.0
+   * - XB
+     - 48.1
+     - 48.1
+     - 20.4
+   * - G1
+     - 20.9
+     - 20.9
+     - 22.6
+   * - G2
+     - 24.8
+     - 24.8
+     - 22.1
+   * - G3
+     - 20.6
+     - 20.6
+     - 18.5
+   * - G4
+     - 21.3
+     - 21.4
+     - 21.1
+   * - YA
+     - 69.6
+     - 55.5
+     - 39.9
+   * - YB
+     - 69.4
+     - 55.2
+     - 39.0
+   * - SO
+     - --
+     - 4.0
+     - 11.3
+
+XA and XB are within their budget of about 20 fF. Node B misses its budget of about 25 fF by 3.7 fF: 14.9 fF of its 28.7 fF lie inside the Mcp1 and McnB cells (6.4 fF to YB, 4.4 fF to XB and 4.1 fF to VCP from the li strips beside the gates and source strips), and that part scales with the cascodes' total width, not with the floorplan. The third cut, with metal 1 over every strip, had 16.8 fF from node B to YB and 15.6 fF to XB. Putting the Mn fingers' strips on li took XA from 25.5 to 19.6 fF and XB from 27.8 to 21.9 fF on an earlier draft of this floorplan (X to VSS 8.6 to 4.6 fF each). G1 to G2 and G1 to G3 fell from 4.7 and 5.7 fF to 0.9 and 0.5 fF. G1's total rose by 1.7 fF with Cso's plate and its metal 4 (4.1 fF to SO, next subsection); without Cso the redraw had 16.1 fF on G1. The core's area is 4531.2 um2 (sv_core.area_um2), against 4580.5 um2 before: the two wells now stand side by side, but Cin and the rings keep the outline.
+
+Settling on the drawn core
+--------------------------
+
+Each attempt below was run with the settle bench at the failing corner on the drawn core and the difference from the schematic split by groups of extracted capacitors: the run folder's run.sp and cells.spice were copied, every extracted capacitor that names one group's nets was deleted, and ngspice was run in the copy with SPICE_USERINIT_DIR set to the run's spice folder. "None" deletes every extracted capacitor.
+
+**Attempt 1, the redraw alone.** With the third cut's circuit the redraw gave 3.65 mV (rising) and 0.84 mV (falling) at ss_cold, against 4.29 and 1.52 mV before it. The schematic of the same circuit gives 2.40 and 1.38 mV there, so the schematic missed too. On an earlier draft of the floorplan (McnA above the Mn rows, the same node capacitances within 1.5 fF) tt gave -0.02 and 0.57 mV and ff_hot -0.21 and 0.24 mV, both met. The waveform of the ss_cold run, read as the difference from the same instant 20 ns later, named the cause: at the PH1 fall G1 stood 2.4 mV above its settled value while VIN was within 0.14 mV, G2 1.15 mV below, and G3 and G4 0.77 and 0.42 mV above, with VCN still 11 mV and XB 8.8 mV low. One unit of S1 has 8.3 kohm at 0.85 V, ss_cold (operating point of a unit with its body at VBB = 0.51 V), against about 120 fF on G1, and the held value follows the weighted gates: the change of G3 plus twice G4 less twice G2 is 3.9 mV, against 3.65 mV held.
+
+**Attempt 2, S1 of two units.** S1 is outside the weighted gates' sum, since S5 returns G1 to the loop's balance in hold, so it was doubled to test G1's track path: 1.76 and 1.09 mV at ss_cold, -0.14 and 0.66 mV at tt, -0.24 and 0.27 mV at ff_hot (S1a and S1b drawn in the row). G1's error at the edge fell to 0.97 mV, but G3 and G4 stayed 0.76 and 0.52 mV high and rose another 0.7 mV during the hold while VCN and the X nodes finished settling. The falling step then missed with every extracted capacitor deleted (1.20 mV), and sfdr fell to 46.3 dB at ss_cold. It was not kept.
+
+**Attempt 3, G1's track path and VCN.** A schematic study of VCN on a working copy found its slow part in the buffer's shift chain: the node that drives the VCN followers' gates is pulled up by 2 I_ref (11.1 uA at ss_cold) into about 40 fF, half of it the drain junction of the two current-source devices, so VCN reached 63% of its move only 2.76 ns after a rising step and sat 13.0 mV low at the edge, with XA and XB 9.7 and 10.4 mV low. After a falling step VCN was still 8.3 mV high at the edge and falling 39 mV/ns, limited by its three-unit sink. With VCN replaced by an ideal copy of SO (diagnostic only) the schematic settled within 0.55 and 0.17 mV. No small change made VCN itself fast enough: at ss_cold and 0.85 V that node sits 0.363 V under VDD, which leaves no room to cascode the current source, and a doubled shift chain or replica, a capacitor from VOUT to the chain's top node or from SO to VCN, and a native pull-up there each left 2.1 to 3.6 mV on the rising step. Three changes were kept:
+
+* Cso, a 6 x 6 um MIM (about 77 fF) from G1 to SO. In track SO is VIN through Ssa, and Cso puts part of VIN's step straight onto G1 and slows the rest through S1, so that G1 ends the track phase a little low and cancels the lift that the X nodes give the held gates. It is a compensation, not a removal: on the schematic the rising error at ss_cold moves about 1 mV a micrometre of wso (0.70 mV at 5.5 um, 0.20 mV at 6 um, -0.91 mV at 7 um) and hardly at tt and ff_hot. It carries no charge in either phase, since SO is VIN in track and node B, equal to G1, in hold.
+* The VCN follower and its sink at six fingers each instead of three (6 I_ref), for the falling step's VCN tail.
+* Cff (9 fF, G1 to node B) kept beside Cso. With Cff moved onto SO instead, the drawn core's track_loop_overshoot at ff_hot rose to 10.21% (8.98% on the earlier draft with the third cut's circuit); with both, 8.68%.
+
+On the drawn core this gave 0.34 and 0.26 mV at tt, 0.43 and 0.67 mV at ss_cold, and -0.07 and 0.22 mV at ff_hot, all met. The kept cut then took S5 to two units (next subsection), and its figures are in the last subsection.
+
+The split of each attempt, at ss_cold, rising and falling step in mV (extracted; attempt 3 with one S5 unit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors deleted
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - none (as drawn)
+     - 3.65 / 0.84
+     - 1.76 / 1.09
+     - 0.43 / 0.67
+   * - every extracted capacitor
+     - 2.35 / 1.08
+     - 1.17 / 1.20
+     - 0.40 / 0.32
+   * - node B's
+     - 3.46 / 0.78
+     - 1.70 / 1.03
+     - 0.35 / 0.60
+   * - A, YA and YB
+     - 3.58 / 1.12
+     - 1.73 / 1.37
+     - 0.36 / 0.64
+   * - XA and XB
+     - 3.00 / 0.77
+     - 1.49 / 0.92
+     - 0.06 / 0.55
+   * - G1's
+     - 2.62 / 1.18
+     - 1.35 / 1.32
+     - 0.61 / 0.73
+   * - G2 to G4
+     - 3.39 / 0.55
+     - 1.62 / 0.80
+     - 0.22 / 0.44
+   * - PH1 and PH2
+     - 3.58 / 0.92
+     - 1.72 / 1.18
+     - 0.49 / 0.67
+   * - SO's
+     - 3.62 / 0.83
+     - 1.75 / 1.08
+     - 0.61 / 0.66
+
+In attempt 1 the drawn capacitance added 1.30 mV to the rising step, most of it on G1 (1.03 mV) and on XA and XB (0.65 mV), which both lengthen G1's and the X nodes' settling; node B's own capacitance cost 0.19 mV. In attempt 3 the drawn capacitance moves the rising step by 0.03 mV and the falling step by 0.35 mV; G1's capacitors now help the rising step, as part of the compensation.
+
+The hold loop
+-------------
+
+The smaller node B and G1 left the hold loop less damped: with one S5 unit the compact core overshot 11.8%, 30.0% and 7.7% at tt, ss_cold and ff_hot on the hold_loop bench's 0.85 V injection (third cut 9.4%, 52.9% and 3.5%). S5's resistance on G1 is the loop's second pole. With the drawn core, two S5 units gave 3.6%, 13.1% and 4.1% with droop at ss_cold, 0.55 V at -1.29 mV; three units (a third device added to the extracted netlist) gave 3.7% at ss_cold but droop of -1.59 mV there, against 1.5 mV, as DR-23 found on the third cut. A larger Cff did not damp it (3 x 3 and 4 x 4 um: 12.7% and 12.3% at ss_cold). S5 is two units, and the row stays on the pending list at ss_cold.
+
+The kept cut
+------------
+
+The compact layout of this section with S1 of one unit, S5 of two, Cff (2 x 2 um, G1 to node B), Cso (6 x 6 um, G1 to SO), and the VCN follower and sink at six fingers each; the mirror, the Mcp and Mcn pairs, the Mn fingers, Ssa and Ssb keep the third cut's sizes. On the drawn core (``signoff run`` on both configurations, the run that CI makes) every locked row is met: hold error 0.13, 0.23 and -0.25 mV at tt, ss_cold and ff_hot (within 0.41 mV at every level), sigma 0.19 mV over 30 samples, gain error -1.43, -1.92 and -2.19%, settling within 0.67 mV on both steps at every corner, droop within 1.29 mV, sfdr 52.2, 48.3 and 52.0 dB, power 1.81 mW at tt, function within 1.85 mV, stability 0%. The model agrees within 0.42 mV and its 4096-sample SFDR is 52.8, 49.6 and 52.5 dB against the 54 dB stretch row.
+
+Among the budget rows, hold_loop_overshoot still misses at ss_cold (13.1%), track_offset_lambda_p at ff_hot (2.58 mV) and buffer_slope at ss_cold and ff_hot (-1.80% and -2.13%); each stays on the pending list. Power at tt rose from 1.77 to 1.81 mW (2.03 mW at ff_hot) with the VCN follower's extra 3 I_ref. buffer_drift (0.16 mV at ff_hot), headroom_mcn (50.5 mV at ss_cold) and track_loop_overshoot (8.5% at ff_hot) are met with little to spare. core_tau gives tau_A of 0.63, 0.69 and 0.62 ns and tau_B of 1.09, 1.12 and 1.15 ns, both still on the pending list.
+
+16 Not run
 ==========
 
-No core-only sine at ss_cold has been run for this cut, and mismatch was run through the hold bench only. The compact redraw of the core (DR-27) is not drawn, so the drawn node capacitances of section 14 stand. The model is characterised at the three sign-off corners without mismatch. The noise estimate (bench/noise.spice) and the crossings (doc/crossings.rst) are described in the datasheet.
+No core-only sine at ss_cold has been run for these cuts, and mismatch was run through the hold bench only. Cso's balance against the X nodes' lift was tuned at the three sign-off corners; the crossings (doc/crossings.rst) run the block benches, not the settle bench. The model is characterised at the three sign-off corners without mismatch. The noise bench's stand-in for the follower's gate in hold (bench/noise.spice) is a capacitor the size of the ten held fingers and Cff, about 370 fF, and was not resized for Cso's 77 fF on G1. The noise estimate and the crossings are described in the datasheet.

@@ -5,7 +5,7 @@ akisvtrackhold design review
 1 Findings
 ==========
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 to DR-20 were found in the second cut's own runs, and a review of the second cut's revision added DR-21 to DR-27. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures, except the state of DR-2, which is from this revision's model and sfdr benches (extracted core); rows DR-10 to DR-20 quote ``signoff sim`` runs of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise; rows DR-21 to DR-27 quote the third cut's ``signoff run`` of both configurations (extracted core) unless they say otherwise. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
+The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 to DR-20 were found in the second cut's own runs, a review of the second cut's revision added DR-21 to DR-27, and DR-28 was found in the compact redraw's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures, except the state of DR-2, which is from this revision's model and sfdr benches (extracted core); rows DR-10 to DR-20 quote ``signoff sim`` runs of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise; rows DR-21 to DR-26 quote the third cut's ``signoff run`` of both configurations (extracted core) unless they say otherwise, and the states of DR-23, DR-24, DR-27 and DR-28 quote this revision's run. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - DR-15
      - The hold loop's stability is not shown; at ss_cold, 0.85 V it rang with a 19 mV swing.
      - moderate
-     - A 9 fF MIM across S5. Two to four S5 units damp the loop but cost the sfdr row at ff_hot or the droop row, and a larger MIM costs settling; not taken.
-     - hold_loop bench (2 uA into node B 10 ns into a 33 ns hold, at 0.55 V and 0.85 V): monotonic at 0.55 V; at 0.85 V 12.4% at tt, 69% at ss_cold and 3.9% at ff_hot against 10%. Open, listed as hold_loop_overshoot.
+     - A 9 fF MIM across S5. Two to four S5 units damp the loop but cost the sfdr row at ff_hot or the droop row on the second cut, and a larger MIM costs settling; on the compact core S5 is two units (DR-23).
+     - hold_loop bench (2 uA into node B 10 ns into a 33 ns hold, at 0.55 V and 0.85 V): monotonic at 0.55 V; at 0.85 V 12.4% at tt, 69% at ss_cold and 3.9% at ff_hot on the second cut, 3.6%, 13.1% and 4.1% on this revision, against 10%. Open, listed as hold_loop_overshoot.
    * - DR-16
      - VBP's tail after an output step made the first cut's tt settling miss.
      - serious
@@ -135,13 +135,13 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - DR-23
      - A wider unit for every switch repeats a measured miss: two and three S5 units missed droop and sfdr at ff_hot through S5's signal-dependent charge.
      - serious
-     - S1 and S5 keep one unit each, as the technique weights them; the output's load goes to Ssa and Ssb, whose widths no weighting binds.
-     - droop and sfdr, extracted: droop at ff_hot -0.74 and -0.29 mV, sfdr at ff_hot 50.1 dB. Met.
+     - S1 keeps one unit; the output's load goes to Ssa and Ssb, whose widths no weighting binds. On the compact core (DR-27) the hold loop lost node B's and G1's wiring capacitance and overshot 30% at ss_cold with one S5 unit, so S5 is two units there; three units break droop at ss_cold (design notes, section 15).
+     - droop, sfdr and hold_loop, extracted: droop within 1.29 mV, sfdr at least 48.3 dB; hold_loop_overshoot 3.6%, 13.1% and 4.1%. Open at ss_cold, pending.
    * - DR-24
      - A third of the mirror gate leaves tau_A near 0.65 ns, since node A's loop also closes through YA and the input network takes its share before node A moves.
      - serious
      - Mirror cut to 6 x 20/0.2 um a side with the VCP replica at 25 um; core_tau prints node A's overshoot beside tau_A. The waveforms put about 0.35 ns of tau_A in the input network, so 0.35 ns is out of reach with the mirror and the Mcp pair alone (design notes, section 14).
-     - core_tau, extracted: tau_A 0.71, 0.78 and 0.69 ns, node A's overshoot 2.8, 2.2 and 6.3%, tau_B 1.31, 1.34 and 1.36 ns; power 1.77 mW at tt. Open, pending with five recorded cuts.
+     - core_tau, extracted: tau_A 0.63, 0.69 and 0.62 ns, tau_B 1.09, 1.12 and 1.15 ns on the compact core (0.71 to 0.78 ns and 1.31 to 1.36 ns before it). Open, pending with five recorded cuts and the redraw.
    * - DR-25
      - Benches that take node B from the OUT port would read the output node once the port moves.
      - serious
@@ -155,8 +155,13 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - DR-27
      - Extracted capacitance turns the schematic's settling into a miss: on the second cut the falling step at tt ended 0.82 mV off on the schematic, 3.64 mV extracted and 0.86 mV with every extracted capacitor removed.
      - serious
-     - A compact floorplan with node B at most about 25 fF and XA and XB at most about 20 fF each. Not drawn in this revision, which keeps the present floorplan.
-     - node capacitances read from this extraction (design notes, section 14): node A 92 fF, node B 82 fF, XA and XB 48 fF. Open; settling pending.
+     - A compact floorplan: the wells side by side, node B's devices and the switch drains at one level, one cell a cascode on shared diffusion with li strips, the held gates' trunks apart from G1 and node B, and VSS lines between G1's bus and the held gates' buses (design notes, section 15).
+     - node capacitances from the extraction: node B 28.7 fF, XA 20.0 fF, XB 20.4 fF, node A 38.0 fF (82, 48, 48 and 92 fF before); node B misses its 25 fF by 3.7 fF, and 14.9 fF of it lies inside the cascode cells. Settling on the drawn core, three recorded attempts with their capacitor splits: met at every corner (DR-28). Done.
+   * - DR-28
+     - After a 300 mV rising step at ss_cold G1 ends the track phase 2.4 mV high and the held gates are lifted while VCN, 11 to 13 mV low at the edge, settles the X nodes; the held value is 3.65 mV off on the drawn core and 2.40 mV on the schematic.
+     - serious
+     - Cso (6 x 6 um MIM) from G1 to SO, which carries part of VIN's step onto G1 and leaves G1 a little low at the edge against the X nodes' lift, and the VCN follower and sink doubled; Cff kept for the track loop. The balance moves about 1 mV a micrometre of Cso's side at ss_cold (design notes, section 15).
+     - settle, extracted: within 0.67 mV at every corner and both steps; track_loop_overshoot at most 8.7%. Met.
 
 2 Fixes not taken
 =================

@@ -18,7 +18,8 @@ set ws   1       ;# unit switch
 set ls   0.15
 set wssa 11      ;# sense switch Ssa, VIN to SO
 set wssb 4       ;# sense switch Ssb, node B to SO
-set wff  2       ;# Cff
+set wff  2       ;# Cff, G1 to node B
+set wso  6       ;# Cso, G1 to SO
 set win  12      ;# Cin
 
 set ncn  8       ;# fingers a side
@@ -32,7 +33,8 @@ set row_lower {D Mn4 Mn2 Mn3 Mn1 Mn2 Mn4 D}
 # switches in row order: name, drain, gate, source; the sense switches
 # onto SO come last
 set switches {
-    S5   B    PH2  G1
+    S5a  B    PH2  G1
+    S5b  B    PH2  G1
     S1   VIN  PH1  G1
     S3a  B    PH1  G2
     S3b  B    PH1  G2
@@ -45,36 +47,43 @@ set switches {
 }
 
 # ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+# The PMOS well stands left of the deep n-well. The mirror is its lower row
+# and the Mcp pair its upper row, Mcp1 on the side of the deep n-well. The
+# NMOS column rises from McnA through the two Mn rows to McnB and the
+# switches, so that McnB, Mcp1 and the switch drains meet at one level
+# beside the deep n-well's edge, and McnA's drain runs level with the
+# mirror. G1, node B, the sense switches and Cff sit on the left of the
+# column, the held gates G2 to G4 on the right, and each Mn row keeps a VSS
+# line between its G1 bus and the others.
+
+# ---------------------------------------------------------------------------
 # Pitches, wires and columns (um)
 # ---------------------------------------------------------------------------
 
 set pitch_mn    2.0     ;# Mn fingers, room for a gate stub between strips
-set pitch_cn    1.6     ;# Mcn fingers
 set pitch_sw    1.4     ;# unit switches
-set pitch_cp    2.6     ;# Mcp finger pairs
-set dummy_gap   0.5     ;# end dummies of the NMOS rows on their own diffusion
+set gap_cp      1.6     ;# Mcp2 to Mcp1, diffusion to diffusion with room for their gate heads
+set dummy_gap   0.5     ;# end dummies of the Mn rows on their own diffusion
 set bus_pitch   1.0
 set bus_width   0.5
 set trunk_width 0.6
 set strip       0.23    ;# met1 over a diffusion contact, as the generator draws it
 set ring_gap    1.2     ;# device or bus edge to the centre of a tap ring
+set strap_off   1.0     ;# cascode straps, drain above and source below the centre
 
-# met3 trunks
-set x_g2   -1.8
-set x_g1   -0.6
-set x_g3    0.6
-set x_g4    1.8
-set x_xb   -3.0
-set x_xa    3.0
-set x_yb   -4.0
-set x_ya    4.0
-set x_vin   6.3     ;# clear of the switch row, whose held sources would couple to VIN
-set x_b   -11.0
-set x_a    11.0
-set x_vss  12.5
-set x_vdd   9.0     ;# met2 links from the deep n-well ring to the PMOS ring
+# met3 trunks in the NMOS column
+set x_b    -6.4     ;# 2.4 um from G1's trunk
+set x_g1   -4.0
+set x_xb   -1.2
+set x_xa    1.2
+set x_g2   10.6     ;# held gates 1.6 um apart
+set x_g3   12.2
+set x_g4   13.8
+set x_vss  15.4
 set gate_trunk [dict create G1 $x_g1 G2 $x_g2 G3 $x_g3 G4 $x_g4]
-set net_trunk  [dict create A $x_a B $x_b YA $x_ya YB $x_yb XA $x_xa XB $x_xb]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set gds  [file join $root build layout sv_core.gds]
@@ -128,7 +137,7 @@ proc high {values} { return [tcl::mathfunc::max {*}$values] }
 
 # halfway between the two lowest values
 proc midway {values} {
-    lassign [lsort -real $values] first second
+    lassign [lsort -real -unique $values] first second
     return [expr {($first + $second) / 2.0}]
 }
 
@@ -158,11 +167,13 @@ proc trunk {net x straps} {
 # the pitch of its diffusion contacts and the offset of each finger's poly
 # contact. Below L = 0.26 um the generator contacts a multi-finger device's
 # gates on alternate sides, so the side is looked up finger by finger.
-proc fet {model w l nf topc botc} {
+# With vias 0 the strips stay on li, and strap_vias puts an mcon under each
+# via1, so that no metal of neighbouring strips runs side by side.
+proc fet {model w l nf topc botc {vias 100}} {
     global top
     box values 0 0 0 0
     magic::gencell sky130::$model scratch w $w l $l nf $nf guard 0 \
-        topc $topc botc $botc
+        topc $topc botc $botc viasrc $vias viadrn $vias
     set def [instance list celldef scratch]
     select cell scratch
     delete
@@ -192,6 +203,7 @@ proc fet {model w l nf topc botc} {
     load $top
     return [dict create def $def w $w l $l nf $nf cx $cx cy $cy pitch $pitch \
         sides  $sides \
+        li_only [expr {$vias == 0}] \
         top    [expr {$py2 - 0.085 - $cy}] \
         bottom [expr {$py1 + 0.085 - $cy}] \
         piece  [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]]
@@ -243,6 +255,7 @@ proc strap_vias {dev x nets straps} {
     foreach net $nets {
         foreach y [strap_ys $net $straps] {
             set sx [contact_x $dev $x $k]
+            if {[dict get $dev li_only]} { cut mcon $sx $y }
             cut via1 $sx $y
             # At L = 0.15 um the met1 pads of two such vias sit 0.12 um
             # apart, so neighbours of one net share theirs.
@@ -255,12 +268,10 @@ proc strap_vias {dev x nets straps} {
     }
 }
 
-# met2 strap across a row, carried on to its net's trunk where a narrow row
-# leaves the trunk outside
-proc strap {net y half width} {
+# met2 strap from x1 to x2, carried on to its net's trunk where the trunk
+# stands outside
+proc strap {net y x1 x2 width} {
     global net_trunk
-    set x1 [expr {-$half}]
-    set x2 $half
     if {[dict exists $net_trunk $net]} {
         set x  [dict get $net_trunk $net]
         set x1 [expr {min($x1, $x - 0.4)}]
@@ -281,13 +292,13 @@ proc tie_gate {dev x y i side} {
     vbus m1 $sx $end $gate_y $strip
 }
 
-# contacts and met1 over a tap ring centred on x = 0
-proc ring_metal {half y1 y2} {
+# contacts and met1 over a tap ring
+proc ring_metal {x1 y1 x2 y2} {
     foreach y [list $y1 $y2] {
-        hbus mcon $y [expr {-$half + 0.4}] [expr {$half - 0.4}] 0.17
-        hbus m1   $y [expr {-$half - 0.2}] [expr {$half + 0.2}] 0.4
+        hbus mcon $y [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] 0.17
+        hbus m1   $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
     }
-    foreach x [list [expr {-$half}] $half] {
+    foreach x [list $x1 $x2] {
         vbus mcon $x [expr {$y1 + 0.4}] [expr {$y2 - 0.4}] 0.17
         vbus m1   $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
     }
@@ -336,13 +347,12 @@ proc gate_bar {dev x1 first x2 last y} {
                     [expr {[gate_x $dev $x2 $last] + $piece}] $strip
     return $gate_y
 }
-
 # ---------------------------------------------------------------------------
 # Set-up
 # ---------------------------------------------------------------------------
 
-if {$np % 2 || $ncp % 2} {
-    error "Mp and Mcp are drawn in finger pairs: np and ncp must be even"
+if {$np % 2} {
+    error "Mp is drawn in finger pairs: np must be even"
 }
 
 set top sv_core
@@ -353,169 +363,84 @@ box values 0 0 0 0
 set nmos  sky130_fd_pr__nfet_01v8_lvt
 set nf_mp [expr {2 * $np + 2}]
 
-set unit_upper [fet $nmos $wf $lf 1 1 0]
-set unit_lower [fet $nmos $wf $lf 1 0 1]
-set cascode_n  [fet $nmos $wcn $lcn 1 1 0]
+# Mn fingers keep their strips on li, so that the X drains do not run in
+# metal beside the next finger's VSS source; the dummies keep full metal
+# for their ties.
+set unit_upper  [fet $nmos $wf $lf 1 1 0 0]
+set unit_lower  [fet $nmos $wf $lf 1 0 1 0]
+set dummy_upper [fet $nmos $wf $lf 1 1 0]
+set dummy_lower [fet $nmos $wf $lf 1 0 1]
 set switch     [fet $nmos $ws $ls 1 1 0]
 set sense_w    [dict create Ssa $wssa Ssb $wssb]
 set sense_cell {}
 dict for {name w} $sense_w { dict set sense_cell $name [fet $nmos $w $ls 1 1 0] }
 set mirror     [fet sky130_fd_pr__pfet_01v8 $wp $lp $nf_mp 1 0]
-set cascode_p  [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 2 1 0]
-set dummy_p    [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp 1 1 0]
 
-# ---------------------------------------------------------------------------
-# Mp row
-# ---------------------------------------------------------------------------
-
-# Mp is one generator cell of 2 np + 2 fingers. Neighbouring fingers share
-# a drain, the pairs run A B B A along the row, and the outer two fingers
-# are the dummies.
-set mp_nets {VDD}
-for {set k 1} {$k < $nf_mp} {incr k} {
-    if {$k % 2} {
-        lappend mp_nets VDD
-    } else {
-        set pair [expr {$k / 2 - 1}]
-        lappend mp_nets [expr {(($pair + 1) / 2) % 2 ? "YB" : "YA"}]
-    }
-}
-lappend mp_nets VDD
-
-set y_mp    0.0
-set mp_half [expr {[contact_x $mirror 0 $nf_mp] + 0.3}]
-set mp_straps {}
-foreach net {VDD YA VDD YB VDD} offset {-8 -4 0 4 8} {
-    lappend mp_straps $net [expr {$y_mp + $offset * $wp / 20.0}]
-}
-
-place $mirror 0 $y_mp
-strap_vias $mirror 0 $mp_nets $mp_straps
-tie_gate $mirror 0 $y_mp 0 left
-tie_gate $mirror 0 $y_mp [expr {$nf_mp - 1}] right
-
-# one gate bar on each side that has contacts; bar y and last finger
-set mp_bars {}
-foreach side {top bottom} {
-    set fingers [lsearch -all [lrange [dict get $mirror sides] 1 end-1] $side]
-    if {[llength $fingers]} {
-        set first [expr {[lindex $fingers 0] + 1}]
-        set last  [expr {[lindex $fingers end] + 1}]
-        lappend mp_bars [gate_bar $mirror 0 $first 0 $last $y_mp] $last
-    }
-}
-set mp_low [expr {$y_mp - $wp / 2.0 - 0.13}]
-foreach {y last} $mp_bars { set mp_low [expr {min($mp_low, $y - 0.3)}] }
-
-# ---------------------------------------------------------------------------
-# Mcp row
-# ---------------------------------------------------------------------------
-
-# finger pairs around a shared source, A B B A along the row
-set y_mcp [expr {$y_mp + [dict get $mirror top] + 1.3 + $wcp / 2.0 + 0.13}]
-set mcp_straps {}
-foreach net {A YA VDD YB B} offset {-8 -4 0 4 8} {
-    lappend mcp_straps $net [expr {$y_mcp + $offset * $wcp / 20.0}]
-}
-
-set pair_x {}
-for {set j 0} {$j < $ncp} {incr j} {
-    set x [expr {($j - ($ncp - 1) / 2.0) * $pitch_cp}]
-    lappend pair_x $x
-    place $cascode_p $x $y_mcp
-    if {(($j + 1) / 2) % 2} {
-        strap_vias $cascode_p $x {B YB B} $mcp_straps
-    } else {
-        strap_vias $cascode_p $x {A YA A} $mcp_straps
-    }
-}
-set y_vcp [gate_bar $cascode_p [lindex $pair_x 0] 0 [lindex $pair_x end] 1 $y_mcp]
-
-# end dummies, 0.28 um of diffusion spacing with some margin
-set pair_edge [expr {[lindex $pair_x end] + [contact_x $cascode_p 0 2] + 0.2}]
-set x_dummy   [expr {$pair_edge + 0.68 + [contact_x $dummy_p 0 1]}]
-foreach x [list [expr {-$x_dummy}] $x_dummy] side {left right} {
-    place $dummy_p $x $y_mcp
-    strap_vias $dummy_p $x {VDD VDD} $mcp_straps
-    tie_gate $dummy_p $x $y_mcp 0 $side
-}
-
-# ---------------------------------------------------------------------------
-# PMOS straps, n-well and its taps on VDD
-# ---------------------------------------------------------------------------
-
-set pmos_half [expr {$x_dummy + [contact_x $dummy_p 0 1] + 0.3}]
-set nring_x   [expr {$pmos_half + $ring_gap}]
-set nring_y1  [expr {$mp_low - $ring_gap}]
-set nring_y2  [expr {$y_vcp + 0.3 + $ring_gap}]
-
-foreach {net y} $mp_straps {
-    set half [expr {$net eq "VDD" ? $nring_x : $mp_half}]
-    strap $net $y $half 1.0
-}
-foreach {net y} $mcp_straps {
-    set half [expr {$net eq "VDD" ? $nring_x : $pmos_half}]
-    strap $net $y $half 0.8
-}
-
-box values [grid -$nring_x]um [grid $nring_y1]um [grid $nring_x]um [grid $nring_y2]um
-sky130::nwell_draw
-ring_metal $nring_x $nring_y1 $nring_y2
-foreach x [list [expr {-$nring_x}] $nring_x] {
-    foreach y [strap_ys VDD [concat $mp_straps $mcp_straps]] {
-        cut via1 $x $y
+# The cascodes are one generator cell a side with shared diffusion, so that
+# node A and node B each have ncn / 2 and ncp / 2 drain strips, and their
+# strips stay on li with one strap a net across the middle: about 25 ohm a
+# net in series, against about 1 kohm of 1/gm. They carry no matched
+# current, so they have no dummies.
+set cascode_n  [fet $nmos $wcn $lcn $ncn 1 0 0]
+set cascode_p  [fet sky130_fd_pr__pfet_01v8_lvt $wcp $lcp $ncp 1 0 0]
+foreach dev [list $cascode_n $cascode_p] {
+    if {[lsearch -exact [dict get $dev sides] bottom] >= 0} {
+        error "cascode gates are expected to be contacted on top only"
     }
 }
 
-trunk YA $x_ya [concat $mp_straps $mcp_straps]
-trunk YB $x_yb [concat $mp_straps $mcp_straps]
+# strip nets of a cascode cell, source strips at both ends
+proc cascode_nets {source drain n} {
+    set nets {}
+    for {set k 0} {$k <= $n} {incr k} {
+        lappend nets [expr {$k % 2 ? $drain : $source}]
+    }
+    return $nets
+}
 
 # ---------------------------------------------------------------------------
-# NMOS floorplan, inside the deep n-well
+# NMOS column: McnA, the Mn rows with their gate buses, McnB
 # ---------------------------------------------------------------------------
 
-# The deep n-well keeps 4.5 um from the PMOS n-well (dnwell to nwell), and
-# the p-tap ring 2 um inside the deep n-well edge clears its n-well ring.
-set dnw_y1   [expr {$nring_y2 + 0.265 + 4.6}]
-set pring_y1 [expr {$dnw_y1 + 2.0}]
+# The column rises from McnA through the two Mn rows to McnB, so that each
+# X node runs only from its cascode to the rows next to it, and the gate
+# trunks only from the rows to the switches above McnB. Each cascode is one
+# cell of ncn fingers centred on the column.
+set pring_y1 0.0
+set mn_half  [expr {(([llength $row_upper] - 1) / 2.0) * $pitch_mn + $lf / 2.0 + 0.29 + $dummy_gap}]
+set pring_x1 [expr {-$mn_half - $ring_gap}]
+set pring_x2 [expr {$x_vss + 0.3 + $ring_gap}]
 
-# gate buses outside each Mn row, G1 next to the row
+set mcn_reach [expr {[contact_x $cascode_n 0 $ncn] + 0.3}]
+set y_mcna [expr {$pring_y1 + $ring_gap + 0.6 + $wcn / 2.0 + 0.13}]
+set y_vcna [expr {$y_mcna + [gate_y $cascode_n]}]
+
+# gate buses outside each Mn row, G1 next to the row and a VSS shield
+# between G1 and the held gates
 set lower_gate_bus {}
-set y [expr {$pring_y1 + $ring_gap + $bus_width / 2.0}]
-foreach net {G4 G2 G3 G1} {
+set y [expr {$y_vcna + 0.3 + 1.0 + $bus_width / 2.0}]
+foreach net {G4 G2 G3 shield G1} {
     dict set lower_gate_bus $net $y
     set y [expr {$y + $bus_pitch}]
 }
 set y_lower [expr {$y - $bus_pitch + 1.1 - [gate_y $unit_lower]}]
-set y_mcn   [expr {$y_lower + $wf / 2.0 + 1.0 + $wcn / 2.0}]
-set y_vcn   [expr {$y_mcn + [gate_y $cascode_n]}]
-set y_tap   [expr {$y_vcn + 0.8}]
-set y_upper [expr {$y_tap + 0.75 + 0.13 + $wf / 2.0}]
+set y_t1    [expr {$y_lower + $wf / 2.0 + 0.88}]
+set y_upper [expr {$y_t1 + 0.88 + $wf / 2.0}]
 
 set upper_gate_bus {}
 set y [expr {$y_upper + [gate_y $unit_upper] + 1.1}]
-foreach net {G1 G3 G2 G4} {
+foreach net {G1 shield G3 G2 G4} {
     dict set upper_gate_bus $net $y
     set y [expr {$y + $bus_pitch}]
 }
+set y_bus_top [expr {$y - $bus_pitch}]
+set y_mcnb [expr {$y_bus_top + $bus_width / 2.0 + 1.0 + $wcn / 2.0 + 0.13}]
+set y_vcnb [expr {$y_mcnb + [gate_y $cascode_n]}]
 
 set lower_straps [list XB [expr {$y_lower - 1.2}] VSS $y_lower XA [expr {$y_lower + 1.2}]]
 set upper_straps [list XA [expr {$y_upper - 1.2}] VSS $y_upper XB [expr {$y_upper + 1.2}]]
-set mcn_straps {}
-foreach net {A XA VSS XB B} offset {-4 -2 0 2 4} {
-    lappend mcn_straps $net [expr {$y_mcn + $offset * $wcn / 10.0}]
-}
-set n_straps [concat $lower_straps $mcn_straps $upper_straps]
 
-set mn_half  [expr {(([llength $row_upper] - 1) / 2.0) * $pitch_mn + $lf / 2.0 + 0.29 + $dummy_gap}]
-set mcn_n    [expr {2 * $ncn + 2}]
-set mcn_half [expr {(($mcn_n - 1) / 2.0) * $pitch_cn + $lcn / 2.0 + 0.3 + $dummy_gap}]
-
-# ---------------------------------------------------------------------------
-# Mn rows
-# ---------------------------------------------------------------------------
-
-proc mn_row {dev names y straps gate_bus tap_y} {
+proc mn_row {unit dummy names y straps gate_bus tap_y} {
     global pitch_mn dummy_gap
     set n [llength $names]
     set i 0
@@ -523,6 +448,7 @@ proc mn_row {dev names y straps gate_bus tap_y} {
         set x [expr {($i - ($n - 1) / 2.0) * $pitch_mn}]
         if {$i == 0}      { set x [expr {$x - $dummy_gap}] }
         if {$i == $n - 1} { set x [expr {$x + $dummy_gap}] }
+        set dev [expr {$name eq "D" ? $dummy : $unit}]
         place $dev $x $y
         switch $name {
             D   { set nets {} }
@@ -544,59 +470,64 @@ proc mn_row {dev names y straps gate_bus tap_y} {
     }
 }
 
-mn_row $unit_lower $row_lower $y_lower $lower_straps $lower_gate_bus $pring_y1
-mn_row $unit_upper $row_upper $y_upper $upper_straps $upper_gate_bus $y_tap
+set net_trunk [dict create XA $x_xa XB $x_xb]
 
+mn_row $unit_lower $dummy_lower $row_lower $y_lower $lower_straps $lower_gate_bus $y_t1
+mn_row $unit_upper $dummy_upper $row_upper $y_upper $upper_straps $upper_gate_bus $y_t1
+
+# G1 buses end at the G1 trunk inside the row, the held gates' buses reach
+# their trunks on the right and the VSS lines the VSS trunk
 foreach bus [list $lower_gate_bus $upper_gate_bus] {
     dict for {net y} $bus {
-        hbus m2 $y [expr {-$mn_half}] $mn_half $bus_width
-        cut via2 [dict get $gate_trunk $net] $y
+        if {$net eq "shield"} {
+            hbus m2 $y [expr {-$mn_half}] [expr {$x_vss + 0.3}] $bus_width
+            cut via2 $x_vss $y
+        } else {
+            set x_trunk [dict get $gate_trunk $net]
+            hbus m2 $y [expr {-$mn_half}] [expr {max($mn_half, $x_trunk + 0.4)}] $bus_width
+            cut via2 $x_trunk $y
+        }
     }
 }
 foreach {net y} [concat $lower_straps $upper_straps] {
-    set half [expr {$net eq "VSS" ? $x_vss + 0.3 : $mn_half}]
-    strap $net $y $half $bus_width
+    set x2 [expr {$net eq "VSS" ? $x_vss + 0.3 : $mn_half}]
+    strap $net $y [expr {-$mn_half}] $x2 $bus_width
 }
 
 # ---------------------------------------------------------------------------
-# Mcn row
+# NMOS column: McnA and McnB
 # ---------------------------------------------------------------------------
 
-# one orientation, A B B A along the row, a dummy at each end
-for {set i 0} {$i < $mcn_n} {incr i} {
-    set x [expr {($i - ($mcn_n - 1) / 2.0) * $pitch_cn}]
-    if {$i == 0}          { set x [expr {$x - $dummy_gap}] }
-    if {$i == $mcn_n - 1} { set x [expr {$x + $dummy_gap}] }
-    place $cascode_n $x $y_mcn
-    if {$i == 0 || $i == $mcn_n - 1} {
-        set side [expr {$i == 0 ? "left" : "right"}]
-        tie_gate $cascode_n $x $y_mcn 0 $side
-        dummy_to_vbb $cascode_n $x $y_mcn $side $y_tap
-    } elseif {($i / 2) % 2} {
-        strap_vias $cascode_n $x {B XB} $mcn_straps
-    } else {
-        strap_vias $cascode_n $x {A XA} $mcn_straps
-    }
-}
-set x_first [expr {(1 - ($mcn_n - 1) / 2.0) * $pitch_cn}]
-gate_bar $cascode_n $x_first 0 [expr {-$x_first}] 0 $y_mcn
-foreach {net y} $mcn_straps {
-    strap $net $y $mcn_half $bus_width
+set mcna_straps [list A [expr {$y_mcna + $strap_off}] XA [expr {$y_mcna - $strap_off}]]
+set mcnb_straps [list B [expr {$y_mcnb + $strap_off}] XB [expr {$y_mcnb - $strap_off}]]
+
+foreach y [list $y_mcna $y_mcnb] straps [list $mcna_straps $mcnb_straps] \
+        side {A B} {
+    place $cascode_n 0 $y
+    strap_vias $cascode_n 0 [cascode_nets X$side $side $ncn] $straps
+    gate_bar $cascode_n 0 0 0 [expr {$ncn - 1}] $y
 }
 
-set xa_ys [trunk XA $x_xa $n_straps]
-set xb_ys [trunk XB $x_xb $n_straps]
+# VCN: the two gate bars joined on met3 past the Mn rows
+set x_vcn [expr {$mcn_reach + 0.4}]
+foreach y [list $y_vcna $y_vcnb] {
+    hbus m1 $y [gate_x $cascode_n 0 [expr {$ncn - 1}]] [expr {$x_vcn + 0.15}] $strip
+    cut via1 $x_vcn $y
+    cut via2 $x_vcn $y
+}
+vbus m3 $x_vcn [expr {$y_vcna - 0.3}] [expr {$y_vcnb + 0.3}] $trunk_width
 
 # ---------------------------------------------------------------------------
 # Switches
 # ---------------------------------------------------------------------------
 
-# One row above the upper gate buses. VIN meets its drains on a strap across
-# the devices, so that no held source runs beside a VIN drain outside them.
-# Node B drains and the sources drop to buses below.
+# One row above McnB. VIN meets its drains on a strap across the devices,
+# so that no held source runs beside a VIN drain outside them. Node B drains
+# and the sources drop to buses below: G1's reaches left to its trunk, the
+# held gates' right to theirs.
 set switch_bus {}
-set y [expr {[dict get $upper_gate_bus G4] + 1.5}]
-foreach net {G4 G3 G2 G1} {
+set y [expr {$y_vcnb + 0.3 + 1.0 + $bus_width / 2.0}]
+foreach net {G4 G2 G3 G1} {
     dict set switch_bus $net $y
     set y [expr {$y + $bus_pitch}]
 }
@@ -604,7 +535,7 @@ set y_sw    [expr {$y - $bus_pitch + 1.4 + $ws / 2.0}]
 set y_ph1   [expr {$y_sw + [gate_y $switch] + 1.1}]
 set y_ph2   [expr {$y_ph1 + $bus_pitch}]
 set y_b     [expr {$y_sw - $ws / 2.0 - 0.55}]
-set y_so    [expr {$y_b - $bus_pitch}]
+set y_so    [dict get $switch_bus G1]
 set sw_straps [list VIN $y_sw B $y_b SO $y_so]
 
 set n_unit 0
@@ -613,28 +544,34 @@ foreach {name drain gate source} $switches {
 }
 set sw_half [expr {($n_unit - 1) / 2.0 * $pitch_sw + 0.6}]
 
-# The sense switches stand beyond the VIN riser, level with the unit
-# switches on their gate side, and face each other across SO. Their own
-# strap keeps SO off the held gate buses.
-set unit  0
-set k     0
-set b_end [expr {-$sw_half}]
-set so_xs {}
+# VIN riser clear of the switch row, whose held sources would couple to VIN
+set x_vin   [expr {$sw_half + 0.7}]
+
+# The sense switches stand left of the unit row, level with the unit
+# switches on their gate side, Ssb's node B drain next to S5 and the two SO
+# strips facing each other. SO has its own short strap, left of G1's bus,
+# and meets Cff beyond them.
+set unit    0
+set k       0
+set b_end   [expr {-$sw_half}]
+set so_xs   {}
+set source_xs {}
+set x_sense [expr {-($n_unit - 1) / 2.0 * $pitch_sw - $pitch_sw - 0.2}]
 foreach {name drain gate source} $switches {
     set y_gate [expr {$gate eq "PH1" ? $y_ph1 : $y_ph2}]
     if {$source eq "SO"} {
-        set x [expr {$x_vin + ($k + 1) * $pitch_sw}]
-        set nets [expr {$k % 2 ? [list $source $drain] : [list $drain $source]}]
+        set x [expr {$x_sense - $k * $pitch_sw}]
+        set nets [expr {$k % 2 ? [list $drain $source] : [list $source $drain]}]
         set sense   [dict get $sense_cell $name]
         set y_sense [expr {$y_sw + ($ws - [dict get $sense_w $name]) / 2.0}]
         place $sense $x $y_sense
         foreach net $nets contact {0 1} {
             strip_drop $sense $x $y_sense $contact [strap_ys $net $sw_straps]
-            if {$net eq "B"}  { set b_end [expr {max($b_end, [contact_x $sense $x $contact])}] }
+            if {$net eq "B"}  { set b_start [contact_x $sense $x $contact] }
             if {$net eq "SO"} { lappend so_xs [contact_x $sense $x $contact] }
         }
         gate_stub $sense $x $y_sense 0 $y_gate
-        set sw_right [expr {[contact_x $sense $x 1] + 0.3}]
+        set sw_left [expr {[contact_x $sense $x 0] - 0.3}]
         incr k
     } else {
         set x [expr {($unit - ($n_unit - 1) / 2.0) * $pitch_sw}]
@@ -645,96 +582,246 @@ foreach {name drain gate source} $switches {
             strip_drop $switch $x $y_sw 0 $y_b
             set b_end [expr {max($b_end, [contact_x $switch $x 0])}]
         }
+        set sx [contact_x $switch $x 1]
         strip_drop $switch $x $y_sw 1 [dict get $switch_bus $source]
+        dict lappend source_xs $source $sx
         gate_stub $switch $x $y_sw 0 $y_gate
         incr unit
     }
 }
 
 dict for {net y} $switch_bus {
-    hbus m2 $y [expr {-$sw_half}] $sw_half $bus_width
-    cut via2 [dict get $gate_trunk $net] $y
+    set xs [dict get $source_xs $net]
+    set x_trunk [dict get $gate_trunk $net]
+    hbus m2 $y [expr {min([low $xs] - 0.3, $x_trunk - 0.4)}] \
+               [expr {max([high $xs] + 0.3, $x_trunk + 0.4)}] $bus_width
+    cut via2 $x_trunk $y
 }
-hbus m2 $y_sw  [expr {-$sw_half}] [expr {max($sw_right, $x_vin + 0.4)}] $bus_width
-hbus m2 $y_b   [expr {$x_b - 0.4}] [expr {max($sw_half, $b_end + 0.3)}] $bus_width
-hbus m2 $y_so  [expr {[low $so_xs] - 0.3}] [expr {[high $so_xs] + 0.3}] $bus_width
-hbus m2 $y_ph1 [expr {-$sw_half}] $sw_right $bus_width
-hbus m2 $y_ph2 [expr {-$sw_half}] $sw_right $bus_width
+hbus m2 $y_sw  $sw_left [expr {$x_vin + 0.4}] $bus_width
+hbus m2 $y_b   [expr {min($x_b - 0.4, $b_start - 0.3)}] [expr {max($sw_half, $b_end + 0.3)}] $bus_width
+hbus m2 $y_ph1 $sw_left $sw_half $bus_width
+hbus m2 $y_ph2 $sw_left $sw_half $bus_width
 
 foreach net {G1 G2 G3 G4} {
     vbus m3 [dict get $gate_trunk $net] [expr {[dict get $lower_gate_bus $net] - 0.4}] \
-        [expr {[dict get $switch_bus $net] + 0.9}] $trunk_width
+        [expr {[dict get $switch_bus $net] + 0.4}] $trunk_width
 }
 
 # ---------------------------------------------------------------------------
 # Isolated p-well: p-tap ring on VBB inside the deep n-well
 # ---------------------------------------------------------------------------
 
-set pring_x  [expr {$mcn_half + $ring_gap}]
 set pring_y2 [expr {$y_ph2 + $bus_width / 2.0 + $ring_gap}]
-box values [grid -$pring_x]um [grid $pring_y1]um [grid $pring_x]um [grid $pring_y2]um
+set pring_x1 [expr {min($pring_x1, $sw_left - 0.42)}]
+box values [grid $pring_x1]um [grid $pring_y1]um [grid $pring_x2]um [grid $pring_y2]um
 sky130::subconn_guard_draw
-hbus mcon $pring_y1 [expr {-$pring_x + 0.4}] [expr {$pring_x - 0.4}] 0.17
-hbus m1   $pring_y1 [expr {-$pring_x - 0.2}] [expr {$pring_x + 0.2}] 0.4
+hbus mcon $pring_y1 [expr {$pring_x1 + 0.4}] [expr {$pring_x2 - 0.4}] 0.17
+hbus m1   $pring_y1 [expr {$pring_x1 - 0.2}] [expr {$pring_x2 + 0.2}] 0.4
 
-# Every n-diffusion in the deep n-well needs a p-tap within 15 um (LU.2.1),
-# so a tap row crosses the well between the Mcn pair and the upper Mn row.
-box values [grid [expr {-$pring_x + 0.6}]]um [grid [expr {$y_tap - 0.085}]]um \
-           [grid [expr {$pring_x - 0.6}]]um [grid [expr {$y_tap + 0.085}]]um
-sky130::subconn_draw
-hbus li  $y_tap [expr {-$pring_x}] $pring_x 0.17
-hbus psd $y_tap [expr {-$pring_x}] $pring_x 0.41
+# A tap row between the Mn rows takes the dummies' ties. Every n-diffusion
+# of the column lies within 15 um of the ring's sides or this row (LU.2.1).
+foreach y_tap [list $y_t1] {
+    box values [grid [expr {$pring_x1 + 0.6}]]um [grid [expr {$y_tap - 0.085}]]um \
+               [grid [expr {$pring_x2 - 0.6}]]um [grid [expr {$y_tap + 0.085}]]um
+    sky130::subconn_draw
+    hbus li  $y_tap $pring_x1 $pring_x2 0.17
+    hbus psd $y_tap $pring_x1 $pring_x2 0.41
+}
 
-set dnw_x  [expr {$pring_x + 2.0}]
+set dnw_x1 [expr {$pring_x1 - 2.0}]
+set dnw_x2 [expr {$pring_x2 + 2.0}]
+set dnw_y1 [expr {$pring_y1 - 2.0}]
 set dnw_y2 [expr {$pring_y2 + 2.0}]
-box values [grid -$dnw_x]um [grid $dnw_y1]um [grid $dnw_x]um [grid $dnw_y2]um
+box values [grid $dnw_x1]um [grid $dnw_y1]um [grid $dnw_x2]um [grid $dnw_y2]um
 sky130::deep_nwell_draw
-set y_dring [expr {$dnw_y1 - 0.03}]
-hbus mcon $y_dring [expr {-$dnw_x + 0.4}] [expr {$dnw_x - 0.4}] 0.17
-hbus m1   $y_dring [expr {-$dnw_x - 0.2}] [expr {$dnw_x + 0.2}] 0.4
+set x_dring [expr {$dnw_x1 - 0.03}]
+vbus mcon $x_dring [expr {$dnw_y1 + 0.4}] [expr {$dnw_y2 - 0.4}] 0.17
+vbus m1   $x_dring [expr {$dnw_y1 - 0.2}] [expr {$dnw_y2 + 0.2}] 0.4
 
-foreach x [list [expr {-$x_vdd}] $x_vdd] {
-    vbus m2 $x [expr {$nring_y2 - 0.3}] [expr {$y_dring + 0.3}] 1.0
-    cut via1 $x $nring_y2
-    cut via1 $x $y_dring
+# ---------------------------------------------------------------------------
+# PMOS well: mirror row and Mcp row
+# ---------------------------------------------------------------------------
+
+# The deep n-well keeps 4.5 um from the PMOS n-well (dnwell to nwell). The
+# Mcp row's drain straps sit level with McnB's.
+set mcp_span  [expr {[contact_x $cascode_p 0 $ncp] - [contact_x $cascode_p 0 0]}]
+set x_pitch_cp [expr {$mcp_span + $gap_cp}]
+set pmos_half [expr {$x_pitch_cp / 2.0 + $mcp_span / 2.0 + 0.3}]
+set nring_x2  [expr {$dnw_x1 - 4.6 - 0.265}]
+set x_pc      [expr {$nring_x2 - $ring_gap - $pmos_half}]
+set nring_x1  [expr {$x_pc - $pmos_half - $ring_gap}]
+set x_cp2     [expr {$x_pc - $x_pitch_cp / 2.0}]
+set x_cp1     [expr {$x_pc + $x_pitch_cp / 2.0}]
+set x_a       [expr {($nring_x2 + 0.265 + $dnw_x1 - 0.4) / 2.0}]
+set x_ya      [expr {$x_pc - 5.5}]
+set x_yb      [expr {$x_pc + 5.5}]
+set x_alink   [expr {$x_pc - 2.0}]
+dict set net_trunk A  $x_a
+dict set net_trunk B  $x_b
+dict set net_trunk YA $x_ya
+dict set net_trunk YB $x_yb
+
+set y_mcp [expr {$y_mcnb}]
+set y_mp  [expr {$y_mcp - ([dict get $mirror top] + 1.3 + $wcp / 2.0 + 0.13)}]
+
+# Mp is one generator cell of 2 np + 2 fingers. Neighbouring fingers share
+# a drain, the pairs run A B B A along the row, and the outer two fingers
+# are the dummies.
+set mp_nets {VDD}
+for {set k 1} {$k < $nf_mp} {incr k} {
+    if {$k % 2} {
+        lappend mp_nets VDD
+    } else {
+        set pair [expr {$k / 2 - 1}]
+        lappend mp_nets [expr {(($pair + 1) / 2) % 2 ? "YB" : "YA"}]
+    }
+}
+lappend mp_nets VDD
+
+set mp_half [expr {[contact_x $mirror 0 $nf_mp] + 0.3}]
+set mp_straps {}
+foreach net {VDD YA VDD YB VDD} offset {-8 -4 0 4 8} {
+    lappend mp_straps $net [expr {$y_mp + $offset * $wp / 20.0}]
+}
+
+place $mirror $x_pc $y_mp
+strap_vias $mirror $x_pc $mp_nets $mp_straps
+tie_gate $mirror $x_pc $y_mp 0 left
+tie_gate $mirror $x_pc $y_mp [expr {$nf_mp - 1}] right
+
+# one gate bar on each side that has contacts; bar y and its two ends
+set mp_bars {}
+foreach side {top bottom} {
+    set fingers [lsearch -all [lrange [dict get $mirror sides] 1 end-1] $side]
+    if {[llength $fingers]} {
+        set first [expr {[lindex $fingers 0] + 1}]
+        set last  [expr {[lindex $fingers end] + 1}]
+        set y [gate_bar $mirror $x_pc $first $x_pc $last $y_mp]
+        lappend mp_bars $y [gate_x $mirror $x_pc $first] [gate_x $mirror $x_pc $last]
+    }
+}
+set mp_low [expr {$y_mp - $wp / 2.0 - 0.13}]
+foreach {y first last} $mp_bars { set mp_low [expr {min($mp_low, $y - 0.3)}] }
+
+# Mcp2 on the A side, Mcp1 on the B side next to the deep n-well
+set mcp_straps {}
+foreach x [list $x_cp2 $x_cp1] side {A B} {
+    place $cascode_p $x $y_mcp
+    set straps [list $side [expr {$y_mcp + $strap_off}] Y$side [expr {$y_mcp - $strap_off}]]
+    strap_vias $cascode_p $x [cascode_nets Y$side $side $ncp] $straps
+    # Mcp2's drain strap stays over its cell and reaches node A through the
+    # mirror's upper gate bar, clear of Mcp1's
+    foreach {net y} $straps {
+        set x1 [expr {$x - $mcp_span / 2.0 - 0.3}]
+        set x2 [expr {$x + $mcp_span / 2.0 + 0.3}]
+        if {$net eq "A"} { hbus m2 $y $x1 $x2 $bus_width } else { strap $net $y $x1 $x2 $bus_width }
+    }
+    lappend mcp_straps {*}$straps
+}
+set y_vcp [gate_bar $cascode_p $x_cp2 0 $x_cp1 [expr {$ncp - 1}] $y_mcp]
+
+# n-well and its taps on VDD
+set nring_y1 [expr {$mp_low - $ring_gap}]
+set nring_y2 [expr {$y_vcp + 0.3 + $ring_gap}]
+foreach {net y} $mp_straps {
+    if {$net eq "VDD"} {
+        strap $net $y $nring_x1 $nring_x2 1.0
+    } else {
+        strap $net $y [expr {$x_pc - $mp_half}] [expr {$x_pc + $mp_half}] 1.0
+    }
+}
+box values [grid $nring_x1]um [grid $nring_y1]um [grid $nring_x2]um [grid $nring_y2]um
+sky130::nwell_draw
+ring_metal $nring_x1 $nring_y1 $nring_x2 $nring_y2
+foreach x [list $nring_x1 $nring_x2] {
+    foreach y [strap_ys VDD $mp_straps] { cut via1 $x $y }
+}
+
+trunk YA $x_ya [concat $mp_straps $mcp_straps]
+trunk YB $x_yb [concat $mp_straps $mcp_straps]
+
+# VDD to the deep n-well's ring on two of the mirror's VDD straps
+foreach y [lrange [strap_ys VDD $mp_straps] 0 1] {
+    hbus m2 $y $nring_x2 [expr {$x_dring + 0.3}] 1.0
+    cut via1 $x_dring $y
 }
 
 # ---------------------------------------------------------------------------
 # Node A and node B
 # ---------------------------------------------------------------------------
 
-# A: Mcn_A and Mcp_2 drains, and the Mp gates through met2
-set a_ys [trunk A $x_a [concat $mcn_straps $mcp_straps]]
+# A: the mirror's gate bars reach the A trunk in the gap between the wells
+# on met2, Mcp2's drain strap drops onto the upper bar, and McnA's drain
+# strap runs left to the trunk.
 set bar_ys {}
-foreach {y last} $mp_bars {
-    set x_end [gate_x $mirror 0 $last]
-    cut via1 $x_end $y
-    hbus m2 $y $x_end [expr {$x_a + 0.3}] 0.5
-    cut via2 $x_a $y
+set a_straps {}
+foreach {y first last} $mp_bars {
+    set x1 [expr {$y > $y_mp ? min($first, $x_alink) : $last}]
+    cut via1 $last $y
+    hbus m2 $y [expr {$x1 - 0.3}] [expr {$x_a + 0.3}] 0.5
     lappend bar_ys $y
+    lappend a_straps A $y
 }
-vbus m3 $x_a [expr {[low $bar_ys] - 0.4}] [low $a_ys] $trunk_width
+set y_bar_top [high $bar_ys]
+cut via1 $x_alink $y_bar_top
+cut via2 $x_alink $y_bar_top
+cut via2 $x_alink [expr {$y_mcp + $strap_off}]
+vbus m3 $x_alink [expr {$y_bar_top - 0.4}] [expr {$y_mcp + $strap_off + 0.4}] $trunk_width
 
-# B: Mcn_B and Mcp_1 drains, and the S3, S5 and Ssb drains
-set b_ys [trunk B $x_b [concat $mcn_straps $mcp_straps $sw_straps]]
+strap A [lindex $mcna_straps 1] [expr {-$mcn_reach}] $mcn_reach $bus_width
+strap XA [lindex $mcna_straps 3] [expr {-$mcn_reach}] $mcn_reach $bus_width
+strap B [lindex $mcnb_straps 1] [expr {-$mcn_reach}] $mcn_reach $bus_width
+strap XB [lindex $mcnb_straps 3] [expr {-$mcn_reach}] $mcn_reach $bus_width
+
+set a_ys [trunk A $x_a [concat $a_straps $mcna_straps]]
+
+# B: Mcp1's and McnB's drain straps and the switch row's bus on one trunk
+set b_ys [trunk B $x_b [concat $mcp_straps $mcnb_straps $sw_straps]]
+
+set n_straps [concat $lower_straps $mcna_straps $mcnb_straps $upper_straps]
+set xa_ys [trunk XA $x_xa $n_straps]
+set xb_ys [trunk XB $x_xb $n_straps]
 
 # ---------------------------------------------------------------------------
 # MIM capacitors
 # ---------------------------------------------------------------------------
 
-# Cff, mirrored so that its bottom-plate contact faces the node B trunk, with
-# its top plate to G1 on met4
-lassign [mim $wff] cff_def cff_cap cff_plate
-set x_cff [expr {-$sw_half - 1.5}]
-set y_cff [dict get $switch_bus G1]
+# Cso left of the sense switches, level with SO's strap. Its bottom plate
+# meets SO on met3 from the side of its own contact, and its top plate
+# reaches G1 on met4 over the top of the cell, clear of the met4 over that
+# contact.
+lassign [mim $wso] cso_def cso_cap cso_plate
+set x_so_tab [expr {[low $so_xs] - 1.0}]
+set y_cso $y_so
+set x_cso [expr {$x_so_tab - 0.7 - [lindex $cso_plate 2]}]
 box values 0 0 0 0
-getcell $cff_def h child 0 0 parent [grid $x_cff]um [grid $y_cff]um
-set cff_left   [expr {$x_cff - [lindex $cff_plate 2]}]
-set cff_centre [expr {$x_cff - ([lindex $cff_cap 0] + [lindex $cff_cap 2]) / 2.0}]
-hbus m3 $y_cff $x_b [expr {$cff_left + 0.2}] 1.0
-hbus m4 $y_cff $cff_centre [expr {$x_g1 + 0.3}] 0.6
-cut via3 $x_g1 [expr {$y_cff + 0.5}]
-vbus m4 $x_g1 $y_cff [expr {$y_cff + 0.7}] 0.6
+getcell $cso_def child 0 0 parent [grid $x_cso]um [grid $y_cso]um
+set cso_right  [expr {$x_cso + [lindex $cso_plate 2]}]
+set cso_centre [expr {$x_cso + ([lindex $cso_cap 0] + [lindex $cso_cap 2]) / 2.0}]
+set y_g1_top   [expr {$y_cso + [lindex $cso_plate 3] + 0.6}]
+hbus m3 $y_cso [expr {$cso_right - 0.2}] [expr {$x_so_tab + 0.3}] 1.0
+cut via2 $x_so_tab $y_so
+hbus m2 $y_so  [expr {$x_so_tab - 0.3}] [expr {[high $so_xs] + 0.3}] $bus_width
+vbus m4 $cso_centre $y_cso [expr {$y_g1_top + 0.3}] 0.6
+hbus m4 $y_g1_top [expr {$cso_centre - 0.3}] [expr {$x_g1 + 0.3}] 0.6
+cut via3 $x_g1 $y_g1_top
+vbus m3 $x_g1 [dict get $switch_bus G1] [expr {$y_g1_top + 0.4}] $trunk_width
+
+# Cff under Cso, left of the node B trunk. Its bottom plate meets B on met3
+# from the side of its own contact, and its top plate reaches G1 on met4
+# under the cell.
+lassign [mim $wff] cff_def cff_cap cff_plate
+set y_cff [expr {$y_cso + [lindex $cso_plate 1] - 1.2 - [lindex $cff_plate 3]}]
+set x_cff [expr {$x_b - 0.9 - [lindex $cff_plate 2]}]
+box values 0 0 0 0
+getcell $cff_def child 0 0 parent [grid $x_cff]um [grid $y_cff]um
+set cff_right  [expr {$x_cff + [lindex $cff_plate 2]}]
+set cff_centre [expr {$x_cff + ([lindex $cff_cap 0] + [lindex $cff_cap 2]) / 2.0}]
+set y_g1_low   [expr {$y_cff + [lindex $cff_plate 1] - 0.6}]
+hbus m3 $y_cff [expr {$cff_right - 0.2}] $x_b 1.0
+vbus m4 $cff_centre [expr {$y_g1_low - 0.3}] $y_cff 0.6
+hbus m4 $y_g1_low [expr {$cff_centre - 0.3}] [expr {$x_g1 + 0.3}] 0.6
+cut via3 $x_g1 $y_g1_low
 
 # Cin over the top of the deep n-well, bottom plate on VSS, top plate on VIN
 lassign [mim $win] cin_def cin_cap cin_plate
@@ -754,25 +841,25 @@ cut via3 $x_vin [expr {$cin_bottom - 1.7}]
 vbus m4 $x_vin [expr {$cin_bottom - 2.0}] [expr {$cin_bottom + 2.0}] 0.6
 
 # ---------------------------------------------------------------------------
-# VSS: trunks, Cin's bottom plate and the substrate tap ring
+# VSS: trunk, Cin's bottom plate and the substrate tap ring
 # ---------------------------------------------------------------------------
 
-set sub_x  [expr {$dnw_x + 0.4 + 1.5}]
-set sub_y1 [expr {$nring_y1 - 0.265 - 1.5}]
+set sub_x1 [expr {$nring_x1 - 0.265 - 1.5}]
+set sub_x2 [expr {$dnw_x2 + 0.4 + 1.5}]
+set sub_y1 [expr {min($nring_y1 - 0.265, $dnw_y1 - 0.4) - 1.5}]
 set sub_y2 [expr {$cin_top + 1.2}]
 
-foreach x [list [expr {-$x_vss}] $x_vss] {
-    foreach y [strap_ys VSS $n_straps] { cut via2 $x $y }
-    vbus m3 $x [expr {[low [strap_ys VSS $n_straps]] - 0.4}] $sub_y2 $trunk_width
-    cut via2 $x $sub_y2
-    cut via1 $x $sub_y2
-    set plate_edge [expr {$x < 0 ? [lindex $cin_plate 0] + 0.2 : [lindex $cin_plate 2] - 0.2}]
-    hbus m3 [expr {($cin_bottom + $cin_top) / 2.0}] $x [expr {$x_cin + $plate_edge}] 1.0
-}
+set vss_ys [strap_ys VSS [concat $lower_straps $upper_straps]]
+foreach y $vss_ys { cut via2 $x_vss $y }
+set y_shield [dict get $lower_gate_bus shield]
+vbus m3 $x_vss [expr {$y_shield - 0.4}] $sub_y2 $trunk_width
+cut via2 $x_vss $sub_y2
+cut via1 $x_vss $sub_y2
+hbus m3 [expr {($cin_bottom + $cin_top) / 2.0}] [expr {$x_cin + [lindex $cin_plate 2] - 0.2}] $x_vss 1.0
 
-box values [grid -$sub_x]um [grid $sub_y1]um [grid $sub_x]um [grid $sub_y2]um
+box values [grid $sub_x1]um [grid $sub_y1]um [grid $sub_x2]um [grid $sub_y2]um
 sky130::subconn_guard_draw
-ring_metal $sub_x $sub_y1 $sub_y2
+ring_metal $sub_x1 $sub_y1 $sub_x2 $sub_y2
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -791,14 +878,14 @@ proc pin {name layer x y} {
     port make [incr port_index]
 }
 
-pin VDD  m1  [expr {-$nring_x}]       $nring_y1
-pin VSS  m1  [expr {-$sub_x}]         $sub_y1
-pin VIN  m2  [expr {-$sw_half + 0.3}] $y_vin
-pin PH1  m2  [expr {-$sw_half + 0.3}] $y_ph1
-pin PH2  m2  [expr {-$sw_half + 0.3}] $y_ph2
-pin VCN  m1  0                        $y_vcn
-pin VCP  m1  0                        $y_vcp
-pin VBB  m1  [expr {-$pring_x}]       $pring_y1
+pin VDD  m1  $nring_x1                $nring_y1
+pin VSS  m1  $sub_x1                  $sub_y1
+pin VIN  m2  [expr {$x_vin - 0.45}]  $y_vin
+pin PH1  m2  [expr {$sw_left + 0.3}] $y_ph1
+pin PH2  m2  [expr {$sw_left + 0.3}] $y_ph2
+pin VCN  m1  0                        $y_vcnb
+pin VCP  m1  $x_pc                    $y_vcp
+pin VBB  m1  $pring_x1                $pring_y1
 pin SO   m2  [midway $so_xs]          $y_so
 
 # internal nets, which the benches probe by name in the extracted netlist

@@ -1,6 +1,6 @@
 # akisvtrackhold
 
-akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor or accelerator. It samples at 100 MS/s in SKY130 at 1.8 V and holds its sample on MOS gates alone, with no hold capacitor and no trim. Its core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S1 = S2 = S5 = 1, S3 = 3 and S4 = 2 make the clock feedthrough cancel on the held gate. NMOS cascodes on VCN and common-gate PMOS devices on VCP give both sides of the cell equal drain voltages, so the channel-length error stays small at every corner. Mn1 to Mn4, their cascodes and the switches share an isolated p-well on VBB, whose forward bias falls with temperature and keeps the bottom of the input range fast when cold. The output is taken from a sense node SO, which two switches outside the weighting join to VIN in track (Ssa, PH1) and to the cell's node B in hold (Ssb, PH2), so that the held output is free of the cell's track offset. A bootstrapped pfet_01v8_lvt source follower on SO drives the ADC's StrongARM comparator.
+akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor or accelerator. It samples at 100 MS/s in SKY130 at 1.8 V and holds its sample on MOS gates alone, with no hold capacitor and no trim. Its core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S2 = 1, S3 = 3 and S4 = 2 on the held gates make the clock feedthrough cancel, with one unit of S1 onto G1 and two of S5 closing the hold loop. NMOS cascodes on VCN and common-gate PMOS devices on VCP give both sides of the cell equal drain voltages, so the channel-length error stays small at every corner. Mn1 to Mn4, their cascodes and the switches share an isolated p-well on VBB, whose forward bias falls with temperature and keeps the bottom of the input range fast when cold. The output is taken from a sense node SO, which two switches outside the weighting join to VIN in track (Ssa, PH1) and to the cell's node B in hold (Ssb, PH2), so that the held output is free of the cell's track offset. A bootstrapped pfet_01v8_lvt source follower on SO drives the ADC's StrongARM comparator.
 
 ```
             VDD
@@ -16,7 +16,7 @@ akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a process
   SO: VIN through Ssa in track (PH1), node B through Ssb in hold (PH2)
 ```
 
-sv_core is drawn (layout/sv_core.tcl, 4580 um2) and every row bench simulates its extracted netlist. The clock generator, the bias and the buffer are simulated from their schematics. A timed real-number SystemVerilog model (model/sv_trackhold.sv), characterised from the transistors at each corner, carries the long-record SFDR. The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row by corner, the model's parameters, the noise estimate and the crossings.
+sv_core is drawn (layout/sv_core.tcl, 4531 um2) and every row bench simulates its extracted netlist. The clock generator, the bias and the buffer are simulated from their schematics. A timed real-number SystemVerilog model (model/sv_trackhold.sv), characterised from the transistors at each corner, carries the long-record SFDR. The datasheet, doc/datasheet.rst, gives the ports, the operating conditions, every row by corner, the model's parameters, the noise estimate and the crossings.
 
 There is no synthesised logic in this IP: the only clocked circuit, the clock generator, is drawn at transistor level, so there is no OpenROAD flow and no logic fault.
 
@@ -26,24 +26,24 @@ The first table gives each row of the specification at the three sign-off corner
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| hold_error | hold | within 4 mV | -0.38 mV | -0.16 mV | -1.07 mV |
-| hold_error_sigma | hold, 30 samples | at most 5 mV | 0.16 mV | | |
-| gain_error | gain | within 3% | -1.36% | -2.01% | -2.04% |
-| settling, rising step | settle | within 1 mV | -0.17 mV | **4.29 mV** | -0.25 mV |
-| settling, falling step | settle | within 1 mV | **1.31 mV** | **1.52 mV** | 0.48 mV |
-| droop at 125 C, 0.55 V | droop | within 1.5 mV | -0.84 mV | -0.92 mV | -0.74 mV |
-| droop at 125 C, 0.85 V | droop | within 1.5 mV | -0.26 mV | -0.91 mV | -0.29 mV |
-| sfdr | sfdr | at least 44 dB | 50.3 dB | 47.1 dB | 50.1 dB |
-| power | sfdr | at most 2.2 mW | 1.77 mW | | |
-| function_tt, function | function | at most 5 mV | 1.35 mV | 1.79 mV | 1.07 mV |
+| hold_error | hold | within 4 mV | 0.13 mV | 0.23 mV | -0.25 mV |
+| hold_error_sigma | hold, 30 samples | at most 5 mV | 0.19 mV | | |
+| gain_error | gain | within 3% | -1.43% | -1.92% | -2.19% |
+| settling, rising step | settle | within 1 mV | 0.35 mV | 0.43 mV | -0.06 mV |
+| settling, falling step | settle | within 1 mV | 0.26 mV | 0.67 mV | 0.21 mV |
+| droop at 125 C, 0.55 V | droop | within 1.5 mV | -0.80 mV | -1.29 mV | -0.53 mV |
+| droop at 125 C, 0.85 V | droop | within 1.5 mV | -0.24 mV | 0.25 mV | -0.26 mV |
+| sfdr | sfdr | at least 44 dB | 52.2 dB | 48.3 dB | 52.0 dB |
+| power | sfdr | at most 2.2 mW | 1.81 mW | | |
+| function_tt, function | function | at most 5 mV | 1.30 mV | 1.85 mV | 1.21 mV |
 | stability | step | at most 10% | 0% | 0% | 0% |
 | startup_settle | startup | at most 5 us | 0 us | 2.4 us | 0 us |
 | startup_current | startup | at least 1 uA | 68.9 uA | 49.9 uA | 99.7 uA |
-| model_agreement | model | at most 1.5 mV | 0.32 mV | 0.31 mV | 0.45 mV |
-| hold_error_2mv (stretch) | hold | within 2 mV | -0.38 mV | -0.16 mV | -1.07 mV |
-| sfdr_model (stretch) | model | at least 54 dB | **50.9 dB** | **47.6 dB** | **50.8 dB** |
+| model_agreement | model | at most 1.5 mV | 0.30 mV | 0.22 mV | 0.42 mV |
+| hold_error_2mv (stretch) | hold | within 2 mV | 0.13 mV | 0.23 mV | -0.25 mV |
+| sfdr_model (stretch) | model | at least 54 dB | **52.8 dB** | **49.6 dB** | **52.5 dB** |
 
-The hold bench also prints the hold error at the ends of the range, for the datasheet: -0.50 mV at 0.55 V and -0.02 mV at 0.85 V at tt, 0.06 and -0.19 mV at ss_cold, and -1.19 and -0.66 mV at ff_hot. The stability row's step now passes through Ssa and the buffer; node B's own track loop is held by the project row track_loop_overshoot below.
+The hold bench also prints the hold error at the ends of the range, for the datasheet: 0.11 mV at 0.55 V and 0.41 mV at 0.85 V at tt, 0.35 and 0.37 mV at ss_cold, and -0.19 and -0.12 mV at ff_hot. The stability row's step now passes through Ssa and the buffer; node B's own track loop is held by the project row track_loop_overshoot below.
 
 The project's own budget rows hold each block to its share (architecture budgets), from the block benches at this revision. The track_offset split and the headroom bench read the extracted core's node voltages and take lambda, gm/Id and V_DS(sat) from kit fingers set to the same operating point.
 
@@ -55,31 +55,31 @@ The project's own budget rows hold each block to its share (architecture budgets
 | clkgen_track_time | clkgen | at least 4.4 ns | 4.80 ns | 4.74 ns | 4.82 ns |
 | buffer_slope | buffer | within 1.5% | -1.45% | **-1.80%** | **-2.13%** |
 | buffer_headroom, VOUT at 0.85 V | buffer | at most 1.60 V | 1.351 V | 1.547 V | 1.121 V |
-| buffer_drift, 9 ns against 19 ns after a 300 mV step | buffer | within 0.2 mV | 0.12 mV | | 0.14 mV |
+| buffer_drift, 9 ns against 19 ns after a 300 mV step | buffer | within 0.2 mV | 0.15 mV | | 0.16 mV |
 | strongarm_load_decides, both 2 mV cases | strongarm | 1 | 1 | 1 | 1 |
-| track_offset_lambda_p | track_offset | within 0.75 mV | 0.49 mV | -0.40 mV | **2.60 mV** |
-| track_offset_lambda_n | track_offset | within 0.75 mV | 0.16 mV | -0.18 mV | 0.74 mV |
-| headroom_mn, Mn1 to Mn4 | headroom | at least 50 mV | 89 mV | 71 mV | 70 mV |
-| headroom_mcn, McnA and McnB | headroom | at least 50 mV | 214 mV | 50.5 mV | 140 mV |
-| headroom_mp, Mp1 and Mp2 | headroom | at least 50 mV | 150 mV | 204 mV | 57 mV |
+| track_offset_lambda_p | track_offset | within 0.75 mV | 0.49 mV | -0.40 mV | **2.58 mV** |
+| track_offset_lambda_n | track_offset | within 0.75 mV | 0.16 mV | -0.18 mV | 0.66 mV |
+| headroom_mn, Mn1 to Mn4 | headroom | at least 50 mV | 89 mV | 71 mV | 84 mV |
+| headroom_mcn, McnA and McnB | headroom | at least 50 mV | 214 mV | 50.5 mV | 127 mV |
+| headroom_mp, Mp1 and Mp2 | headroom | at least 50 mV | 150 mV | 204 mV | 56 mV |
 | headroom_mcp, Mcp1 and Mcp2 | headroom | at least 50 mV | 268 mV | 263 mV | 63 mV |
-| hold_loop_overshoot, 2 uA into node B in hold, 0.85 V | hold_loop | at most 10% | 9.4% | **52.9%** | 3.5% |
-| track_loop_overshoot, node B, PH1 on, 30 mV steps | track_loop | at most 10% | 2.4% | 1.8% | 3.9% |
-| hold_offset_lambda, G1 - VIN in hold at DC | hold_offset | within 0.75 mV | -0.02 mV | -0.06 mV | 0.09 mV |
-| model_pedestal, the model's step at the sampling edge at 0.70 V | model | within 4 mV | -0.38 mV | -0.23 mV | -1.01 mV |
+| hold_loop_overshoot, 2 uA into node B in hold, 0.85 V | hold_loop | at most 10% | 3.6% | **13.1%** | 4.1% |
+| track_loop_overshoot, node B, PH1 on, 30 mV steps | track_loop | at most 10% | 3.7% | 2.1% | 8.5% |
+| hold_offset_lambda, G1 - VIN in hold at DC | hold_offset | within 0.75 mV | -0.02 mV | -0.06 mV | 0.08 mV |
+| model_pedestal, the model's step at the sampling edge at 0.70 V | model | within 4 mV | 0.13 mV | 0.21 mV | -0.20 mV |
 
-Each headroom figure is the least of its devices at 0.55 V and 0.85 V; the hold loop's step at 0.55 V is monotonic at every corner, and at 0.85 V the hold_loop bench also prints the overshoot of SO (14.5%, 67.0% and 5.3%) and of VOUT (6.0%, 48.5% and 2.2%). track_loop_overshoot and hold_offset_lambda give the worst of their levels (0.55, 0.70 and 0.85 V). The model misses the 54 dB stretch row for the reason that the transistors' sfdr row sits near 47 to 50 dB: the cell's acquisition lead falls from about 1.4 to 1.6 ns at 0.60 V to 0.4 to 0.9 ns at 0.80 V, and its variation makes a second harmonic (doc/design_notes.rst, sections 13 and 14).
+Each headroom figure is the least of its devices at 0.55 V and 0.85 V; the hold loop's step at 0.55 V is monotonic at every corner, and at 0.85 V the hold_loop bench also prints the overshoot of SO (8.2%, 23.4% and 6.3%) and of VOUT (1.5%, 11.0% and 2.5%). track_loop_overshoot and hold_offset_lambda give the worst of their levels (0.55, 0.70 and 0.85 V). The model misses the 54 dB stretch row for the reason that the transistors' sfdr row sits near 48 to 52 dB: the cell's acquisition lead falls from about 1.1 to 1.3 ns at 0.60 V to 0.36 to 0.67 ns at 0.80 V, and its variation makes a second harmonic (doc/design_notes.rst, sections 13 and 14).
 
-The drawn core is judged by its own configuration, `signoff run signoff/sv_core.toml`: zero DRC errors in Magic's full rules and in KLayout's deck, an LVS match in netgen, sv_core.area_um2 = 4580.5, the four planted faults caught, and two rows on the core alone.
+The drawn core is judged by its own configuration, `signoff run signoff/sv_core.toml`: zero DRC errors in Magic's full rules and in KLayout's deck, an LVS match in netgen, sv_core.area_um2 = 4531.2, the four planted faults caught, and two rows on the core alone.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| core_tau_a, node A 63% time after a 20 mV step to 0.55 V | core_tau | at most 0.35 ns | **0.71 ns** | **0.78 ns** | **0.69 ns** |
-| core_tau_b, node B 63% time after the same step | core_tau | at most 0.35 ns | **1.31 ns** | **1.34 ns** | **1.36 ns** |
+| core_tau_a, node A 63% time after a 20 mV step to 0.55 V | core_tau | at most 0.35 ns | **0.63 ns** | **0.69 ns** | **0.62 ns** |
+| core_tau_b, node B 63% time after the same step | core_tau | at most 0.35 ns | **1.09 ns** | **1.12 ns** | **1.15 ns** |
 
-core_tau also prints node A's overshoot on that step: 2.8%, 2.2% and 6.3%. The switch_charge bench has no row: it is a design bench whose figures for the first cut are in doc/design_notes.rst, section 2, and the sign-off does not run it.
+core_tau also prints node A's overshoot on that step: 3.1%, 1.9% and 9.0%. The switch_charge bench has no row: it is a design bench whose figures for the first cut are in doc/design_notes.rst, section 2, and the sign-off does not run it.
 
-The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop is met since the sense node took the output and Ssa was widened to 11 um, whose charge at the PH1 fall balances Ssb's kick at the PH2 rise, with the mirror shrunk and the follower's and bootstrap's gate on SO cut to eight fingers (doc/design_notes.rst, section 14). Settling misses on both steps at ss_cold and on the falling step at tt: the cascodes' X nodes rise behind VCN after a step and pull the large Mn gates, which the unit switches do not restore before the edge at ss_cold, and the drawn node capacitances add to it (sections 9, 12 and 14). The hold loop rings at 0.85 V when cold, where S5 has little overdrive; wider S5 damps it but costs the sfdr or droop rows (section 12). core_tau_a and core_tau_b miss because about 0.35 ns of node A's time is the input network before node A moves (section 14).
+The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop is met since the sense node took the output and Ssa was widened to 11 um, whose charge at the PH1 fall balances Ssb's kick at the PH2 rise (doc/design_notes.rst, section 14). Settling is met on the drawn core since the compact redraw of sv_core, which took node B from 82 to 29 fF and XA and XB from 48 to 20 fF, and since Cso (77 fF from G1 to SO) and a doubled VCN follower: after a rising step at ss_cold one unit of S1 left G1 high at the sampling edge while VCN, still settling, lifted the held gates, and Cso leaves G1 a little low against that lift (section 15). The hold loop rings at 0.85 V when cold, where S5 has little overdrive; two S5 units take it from 30% to 13.1% at ss_cold, and three break the droop row (section 15). core_tau_a and core_tau_b miss because about 0.35 ns of node A's time is the input network before node A moves (section 14).
 
 ## 2 Use
 
