@@ -830,6 +830,17 @@ The following table lists them in fF.
 
 XA and XB are within their budget of about 20 fF. Node B misses its budget of about 25 fF by 3.7 fF: 14.9 fF of its 28.7 fF lie inside the Mcp1 and McnB cells (6.4 fF to YB, 4.4 fF to XB and 4.1 fF to VCP from the li strips beside the gates and source strips), and that part scales with the cascodes' total width, not with the floorplan. The third cut, with metal 1 over every strip, had 16.8 fF from node B to YB and 15.6 fF to XB. Putting the Mn fingers' strips on li took XA from 25.5 to 19.6 fF and XB from 27.8 to 21.9 fF on an earlier draft of this floorplan (X to VSS 8.6 to 4.6 fF each). G1 to G2 and G1 to G3 fell from 4.7 and 5.7 fF to 0.9 and 0.5 fF. G1's total rose by 1.7 fF with Cso's plate and its metal 4 (4.1 fF to SO, next subsection); without Cso the redraw had 16.1 fF on G1. The core's area is 4531.2 um2 (sv_core.area_um2), against 4580.5 um2 before: the two wells now stand side by side, but Cin and the rings keep the outline.
 
+Failures met while drawing
+--------------------------
+
+Each of these was found by LVS or DRC in ``signoff run signoff/sv_core.toml`` and mended in the script before any row was run.
+
+* Node A shorted to node B: the strap procedure carries every strap on to its net's trunk, so Mcp2's drain strap ran on over Mcp1 at the height of Mcp1's drain strap. Mcp2's strap now stays over its cell and reaches node A through the mirror's upper gate bar.
+* McnA's gate floated: the metal 1 link to its VCN bar began at the cell's last strip, past the end of the bar, and left a gap. With McnA moved below the Mn rows, the first metal 1 link between the two VCN bars then crossed the rows' metal 1; the bars are now joined on metal 3.
+* A capacitor's plates shorted: the MIM generator brings the bottom plate up to metal 4 in a via column along one side, and a metal 4 run from the top plate across that side joined the two. The top plate's metal 4 now leaves over or under the cell.
+* capm.11: a metal 3 link met a plate on the capacitor's side instead of the contact's side, within 1.34 um of the MIM. Links now meet the plate from the contact's side.
+* With a wider switch row (the switch-weighting fault adds a unit) the sense switches reached the p-tap ring and shorted VIN to PH1 and VBB; the ring's left side now follows the leftmost sense switch, and the VIN riser the row's right end. Both leave the kept layout unchanged.
+
 Settling on the drawn core
 --------------------------
 

@@ -550,7 +550,7 @@ set x_vin   [expr {$sw_half + 0.7}]
 # The sense switches stand left of the unit row, level with the unit
 # switches on their gate side, Ssb's node B drain next to S5 and the two SO
 # strips facing each other. SO has its own short strap, left of G1's bus,
-# and meets Cff beyond them.
+# and meets Cso beyond them.
 set unit    0
 set k       0
 set b_end   [expr {-$sw_half}]
@@ -612,6 +612,9 @@ foreach net {G1 G2 G3 G4} {
 # ---------------------------------------------------------------------------
 
 set pring_y2 [expr {$y_ph2 + $bus_width / 2.0 + $ring_gap}]
+
+# The ring's left side clears the sense switches, which move out when the
+# switch row widens.
 set pring_x1 [expr {min($pring_x1, $sw_left - 0.42)}]
 box values [grid $pring_x1]um [grid $pring_y1]um [grid $pring_x2]um [grid $pring_y2]um
 sky130::subconn_guard_draw
@@ -768,10 +771,10 @@ cut via2 $x_alink $y_bar_top
 cut via2 $x_alink [expr {$y_mcp + $strap_off}]
 vbus m3 $x_alink [expr {$y_bar_top - 0.4}] [expr {$y_mcp + $strap_off + 0.4}] $trunk_width
 
-strap A [lindex $mcna_straps 1] [expr {-$mcn_reach}] $mcn_reach $bus_width
-strap XA [lindex $mcna_straps 3] [expr {-$mcn_reach}] $mcn_reach $bus_width
-strap B [lindex $mcnb_straps 1] [expr {-$mcn_reach}] $mcn_reach $bus_width
-strap XB [lindex $mcnb_straps 3] [expr {-$mcn_reach}] $mcn_reach $bus_width
+# the Mcn cells' straps, each carried on to its trunk
+foreach {net y} [concat $mcna_straps $mcnb_straps] {
+    strap $net $y [expr {-$mcn_reach}] $mcn_reach $bus_width
+}
 
 set a_ys [trunk A $x_a [concat $a_straps $mcna_straps]]
 
@@ -786,42 +789,40 @@ set xb_ys [trunk XB $x_xb $n_straps]
 # MIM capacitors
 # ---------------------------------------------------------------------------
 
-# Cso left of the sense switches, level with SO's strap. Its bottom plate
-# meets SO on met3 from the side of its own contact, and its top plate
-# reaches G1 on met4 over the top of the cell, clear of the met4 over that
-# contact.
-lassign [mim $wso] cso_def cso_cap cso_plate
+# A MIM on G1 is placed by the right edge of its bottom plate, which meets
+# its net on met3 from the side of its own contact. The top plate reaches
+# G1's trunk on met4, led over or under the cell so that it stays clear of
+# the met4 over that contact. Returns the y of that met4 run.
+proc mim_to_g1 {cell x_right y x_link route} {
+    global x_g1
+    lassign $cell def cap plate
+    set x [expr {$x_right - [lindex $plate 2]}]
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [grid $x]um [grid $y]um
+    set centre  [expr {$x + ([lindex $cap 0] + [lindex $cap 2]) / 2.0}]
+    set y_route [expr {$route eq "over" ? $y + [lindex $plate 3] + 0.6 \
+                                        : $y + [lindex $plate 1] - 0.6}]
+    set y_end   [expr {$route eq "over" ? $y_route + 0.3 : $y_route - 0.3}]
+    hbus m3 $y [expr {$x_right - 0.2}] $x_link 1.0
+    vbus m4 $centre $y $y_end 0.6
+    hbus m4 $y_route [expr {$centre - 0.3}] [expr {$x_g1 + 0.3}] 0.6
+    cut via3 $x_g1 $y_route
+    return $y_route
+}
+
+# Cso left of the sense switches, level with SO's strap, which a via2 tab
+# joins to its bottom plate; G1's trunk runs on up to its met4.
+set cso      [mim $wso]
 set x_so_tab [expr {[low $so_xs] - 1.0}]
-set y_cso $y_so
-set x_cso [expr {$x_so_tab - 0.7 - [lindex $cso_plate 2]}]
-box values 0 0 0 0
-getcell $cso_def child 0 0 parent [grid $x_cso]um [grid $y_cso]um
-set cso_right  [expr {$x_cso + [lindex $cso_plate 2]}]
-set cso_centre [expr {$x_cso + ([lindex $cso_cap 0] + [lindex $cso_cap 2]) / 2.0}]
-set y_g1_top   [expr {$y_cso + [lindex $cso_plate 3] + 0.6}]
-hbus m3 $y_cso [expr {$cso_right - 0.2}] [expr {$x_so_tab + 0.3}] 1.0
+set y_g1_top [mim_to_g1 $cso [expr {$x_so_tab - 0.7}] $y_so [expr {$x_so_tab + 0.3}] over]
 cut via2 $x_so_tab $y_so
-hbus m2 $y_so  [expr {$x_so_tab - 0.3}] [expr {[high $so_xs] + 0.3}] $bus_width
-vbus m4 $cso_centre $y_cso [expr {$y_g1_top + 0.3}] 0.6
-hbus m4 $y_g1_top [expr {$cso_centre - 0.3}] [expr {$x_g1 + 0.3}] 0.6
-cut via3 $x_g1 $y_g1_top
+hbus m2 $y_so [expr {$x_so_tab - 0.3}] [expr {[high $so_xs] + 0.3}] $bus_width
 vbus m3 $x_g1 [dict get $switch_bus G1] [expr {$y_g1_top + 0.4}] $trunk_width
 
-# Cff under Cso, left of the node B trunk. Its bottom plate meets B on met3
-# from the side of its own contact, and its top plate reaches G1 on met4
-# under the cell.
-lassign [mim $wff] cff_def cff_cap cff_plate
-set y_cff [expr {$y_cso + [lindex $cso_plate 1] - 1.2 - [lindex $cff_plate 3]}]
-set x_cff [expr {$x_b - 0.9 - [lindex $cff_plate 2]}]
-box values 0 0 0 0
-getcell $cff_def child 0 0 parent [grid $x_cff]um [grid $y_cff]um
-set cff_right  [expr {$x_cff + [lindex $cff_plate 2]}]
-set cff_centre [expr {$x_cff + ([lindex $cff_cap 0] + [lindex $cff_cap 2]) / 2.0}]
-set y_g1_low   [expr {$y_cff + [lindex $cff_plate 1] - 0.6}]
-hbus m3 $y_cff [expr {$cff_right - 0.2}] $x_b 1.0
-vbus m4 $cff_centre [expr {$y_g1_low - 0.3}] $y_cff 0.6
-hbus m4 $y_g1_low [expr {$cff_centre - 0.3}] [expr {$x_g1 + 0.3}] 0.6
-cut via3 $x_g1 $y_g1_low
+# Cff under Cso, left of the node B trunk
+set cff   [mim $wff]
+set y_cff [expr {$y_so + [lindex $cso 2 1] - 1.2 - [lindex $cff 2 3]}]
+mim_to_g1 $cff [expr {$x_b - 0.9}] $y_cff $x_b under
 
 # Cin over the top of the deep n-well, bottom plate on VSS, top plate on VIN
 lassign [mim $win] cin_def cin_cap cin_plate
