@@ -78,28 +78,28 @@ Every figure in sections 4.1 and 4.2 is from the sign-off run of this revision (
 
 The following table gives every row of the specification.
 
-======================== ================= ============ ============ ============
-Row                      Limit             tt           ss_cold      ff_hot
-======================== ================= ============ ============ ============
-hold_error               within 4 mV       0.13 mV      0.23 mV      -0.25 mV
-hold_error_sigma         at most 5 mV      0.19 mV      --           --
-gain_error               within 3%         -1.43%       -1.92%       -2.19%
-settling, rising step    within 1 mV       0.35 mV      0.43 mV      -0.06 mV
-settling, falling step   within 1 mV       0.26 mV      0.67 mV      0.21 mV
-droop, 0.55 V at 125 C   within 1.5 mV     -0.80 mV     -1.29 mV     -0.53 mV
-droop, 0.85 V at 125 C   within 1.5 mV     -0.24 mV     0.25 mV      -0.26 mV
-sfdr, 1/64 of fs         at least 44 dB    52.2 dB      48.3 dB      52.0 dB
-power                    at most 2.2 mW    1.81 mW      --           --
-function_tt              at most 5 mV      1.30 mV      --           --
-function                 at most 5 mV      1.30 mV      1.85 mV      1.21 mV
-stability                at most 10%       0%           0%           0%
-startup_settle           at most 5 us      0 us         2.4 us       0 us
-startup_current          at least 1 uA     68.9 uA      49.9 uA      99.7 uA
-model_agreement          at most 1.5 mV    0.30 mV      0.22 mV      0.42 mV
-sfdr_model (stretch)     at least 54 dB    52.8 dB      49.6 dB      52.5 dB
-                                           missed       missed       missed
-hold_error_2mv (stretch) within 2 mV       0.13 mV      0.23 mV      -0.25 mV
-======================== ================= ============ ============ ============
+================================================================ ================= ============ ============ ============
+Row                                                              Limit             tt           ss_cold      ff_hot
+================================================================ ================= ============ ============ ============
+hold_error                                                       within 4 mV       0.13 mV      0.23 mV      -0.25 mV
+hold_error_sigma                                                 at most 5 mV      0.19 mV      --           --
+gain_error                                                       within 3%         -1.43%       -1.92%       -2.19%
+settling, rising step                                            within 1 mV       0.35 mV      0.43 mV      -0.06 mV
+settling, falling step                                           within 1 mV       0.26 mV      0.67 mV      0.21 mV
+droop, 0.55 V at 125 C                                           within 1.5 mV     -0.80 mV     -1.29 mV     -0.53 mV
+droop, 0.85 V at 125 C                                           within 1.5 mV     -0.24 mV     0.25 mV      -0.26 mV
+sfdr, 1/64 of fs                                                 at least 44 dB    52.2 dB      48.3 dB      52.0 dB
+power                                                            at most 2.2 mW    1.81 mW      --           --
+function_tt                                                      at most 5 mV      1.30 mV      --           --
+function                                                         at most 5 mV      1.30 mV      1.85 mV      1.21 mV
+stability                                                        at most 10%       0%           0%           0%
+startup_settle, bias current within 2% after a 20 us supply ramp at most 5 us      0 us         2.4 us       0 us
+startup_current                                                  at least 1 uA     68.9 uA      49.9 uA      99.7 uA
+model_agreement                                                  at most 1.5 mV    0.30 mV      0.22 mV      0.42 mV
+sfdr_model (stretch)                                             at least 54 dB    52.8 dB      49.6 dB      52.5 dB
+                                                                                   missed       missed       missed
+hold_error_2mv (stretch)                                         within 2 mV       0.13 mV      0.23 mV      -0.25 mV
+================================================================ ================= ============ ============ ============
 
 The sigma row is a fixed-seed mismatch run of 30 samples at tt; with the output on SO the cell's mismatch no longer reaches the held output (4.59 mV on the third cut's core with the output at node B). The stability row's step passes through Ssa and the buffer; node B's track loop has its own row, track_loop_overshoot (section 4.2). Power is the whole IP's supply power during the sfdr run. The model rows are on the behavioural model, characterised from the extracted core at each corner (section 6).
 

@@ -37,7 +37,7 @@ The first table gives each row of the specification at the three sign-off corner
 | power | sfdr | at most 2.2 mW | 1.81 mW | | |
 | function_tt, function | function | at most 5 mV | 1.30 mV | 1.85 mV | 1.21 mV |
 | stability | step | at most 10% | 0% | 0% | 0% |
-| startup_settle | startup | at most 5 us | 0 us | 2.4 us | 0 us |
+| startup_settle, bias current within 2% after a 20 us supply ramp | startup | at most 5 us | 0 us | 2.4 us | 0 us |
 | startup_current | startup | at least 1 uA | 68.9 uA | 49.9 uA | 99.7 uA |
 | model_agreement | model | at most 1.5 mV | 0.30 mV | 0.22 mV | 0.42 mV |
 | hold_error_2mv (stretch) | hold | within 2 mV | 0.13 mV | 0.23 mV | -0.25 mV |
