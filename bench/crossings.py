@@ -26,12 +26,13 @@ PARALLEL = 2
 # Crossings and benches
 # ---------------------------------------------------------------------------
 
-# Passives follow the sign-off corner whose process and temperature a
-# crossing keeps, so ff_low_hot is ff_hot at 1.7 V and ss_high_cold is
-# ss_cold at 1.9 V.
+# Passives follow the sign-off corner whose process a crossing keeps, so
+# ff_low_hot is ff_hot at 1.7 V, ss_high_cold is ss_cold at 1.9 V and
+# ss_low_hot is ss_cold at 125 C.
 CROSSINGS = [
     {"name": "ff_low_hot",   "process": "ff", "vdd": 1.7, "temp": 125, "passives": "low"},
     {"name": "ss_high_cold", "process": "ss", "vdd": 1.9, "temp": -40, "passives": "high"},
+    {"name": "ss_low_hot",   "process": "ss", "vdd": 1.7, "temp": 125, "passives": "high"},
     {"name": "tt_rc_high",   "process": "tt", "vdd": 1.8, "temp": 27,  "passives": "high"},
     {"name": "tt_rc_low",    "process": "tt", "vdd": 1.8, "temp": 27,  "passives": "low"},
     {"name": "sf",           "process": "sf", "vdd": 1.8, "temp": 27,  "passives": None},
@@ -46,10 +47,13 @@ BENCHES = [
     {"block": "sv_core",       "bench": "headroom",     "netlists": IN_TRACK},
     {"block": "whole circuit", "bench": "step",         "netlists": CLOCKED},
     {"block": "whole circuit", "bench": "hold",         "netlists": CLOCKED},
+    {"block": "whole circuit", "bench": "settle",       "netlists": CLOCKED},
     {"block": "sv_clkgen",     "bench": "clkgen",       "netlists": "sv_clkgen schematic"},
     {"block": "sv_bias",       "bench": "startup",      "netlists": BIAS},
     {"block": "sv_buffer",     "bench": "buffer",       "netlists": BIAS},
 ]
+
+NUMBER_WORDS = {6: "six", 7: "seven", 8: "eight"}
 
 JUDGED = "judged"
 STRETCH = "stretch"
@@ -329,8 +333,9 @@ def document(config, results, times, failures, source, pending):
     # corners
     out += [title("1 Corners"), "",
             f"akisvtrackhold is signed off at {', '.join(signed[:-1])} and {signed[-1]}. "
-            "Each block's shortest bench with a row on that block is run again at six "
-            "corners that these leave out, outside CI. "
+            "Each block's shortest bench with a row on that block, and the settle bench, "
+            f"are run again at {NUMBER_WORDS[len(CROSSINGS)]} corners that these leave out, "
+            "outside CI. "
             f"Every figure here is from ``signoff sim {GENERATED} BENCH --corner CROSSING "
             f"--samples 0`` on {source}, one bench at one corner with no mismatch. The "
             "configuration is written by the generator and includes the project's own, so "
@@ -351,11 +356,12 @@ def document(config, results, times, failures, source, pending):
                      "not run" if longest is None else f"{longest:.0f} s"])
     out += [title("2 Benches"), "",
             "The benches and the blocks they hold are given in the following table, with the "
-            "longest wall time of the six runs of each. The core has two direct-current "
-            "benches of about equal length, and both are run because they judge different "
-            "devices. The step bench is the shortest of the whole circuit but holds the track "
-            "phase on, so the hold bench is run as well for the main row with the clock "
-            "running.", "",
+            f"longest wall time of the {NUMBER_WORDS[len(CROSSINGS)]} runs of each. The core "
+            "has two direct-current benches of about equal length, and both are run because "
+            "they judge different devices. The step bench is the shortest of the whole circuit "
+            "but holds the track phase on, so the hold bench is run as well for the main row "
+            "with the clock running. The settle bench holds each level for microseconds, "
+            "because the slow end of the ranges binds the settling row.", "",
             list_table(["Block", "Bench", "Netlists", "Rows", "Run time"], body, [10, 10, 24, 40, 8]),
             ""]
 

@@ -147,11 +147,13 @@ def test_bench_sources_follow_includes():
 
 
 # generated configuration and page
-def test_generated_configuration_holds_the_six_crossings():
+def test_generated_configuration_holds_the_seven_crossings():
     data = tomllib.loads(crossings.generated_config())
     assert data["include"] == crossings.CONFIG
     corners = {corner["name"]: corner for corner in data["corner"]}
-    assert len(corners) == 6
+    assert len(corners) == 7
+    assert corners["ss_low_hot"] == {"name": "ss_low_hot", "process": "ss", "vdd": 1.7,
+                                     "temp": 125, "res": "high", "cap": "high"}
     assert corners["ff_low_hot"] == {"name": "ff_low_hot", "process": "ff", "vdd": 1.7,
                                      "temp": 125, "res": "low", "cap": "low"}
     assert corners["ss_high_cold"]["vdd"] == 1.9 and corners["ss_high_cold"]["temp"] == -40

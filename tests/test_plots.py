@@ -12,9 +12,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "doc" / 
 
 import make_plots  # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
-LEVELS = 0.55 + 0.025 * numpy.arange(13)
-SHUFFLED = [6, 0, 11, 3, 9, 12, 1, 7, 4, 10, 2, 8, 5]
+CASES           = pathlib.Path(__file__).resolve().parent / "cases"
+LEVELS          = 0.55 + 0.025 * numpy.arange(13)
+SHUFFLED        = [6, 0, 11, 3, 9, 12, 1, 7, 4, 10, 2, 8, 5]
+READ_WINDOWS_NS = [(999, 1009), (1479, 1509), (2979, 2989), (3479, 3509), (4979, 4989), (5479, 5489)]
+SETTLE_TAU_NS   = 2.0
 
 
 def tone(size, cycles, harmonics):
@@ -29,6 +31,27 @@ def tone(size, cycles, harmonics):
 def write_wave(path, rows, header="time v(vout) v(vins) v(clk)"):
     lines = [header] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def settle_wave(rising_mv, falling_mv, windows=True, end_ns=5500.0):
+    """Settle bench waveform with a known held error 9 ns after each step.
+
+    VOUT carries a 3 mV ripple locked to the clock, which only a period-aligned
+    difference removes, and each step's error decays with a 2 ns time constant.
+    """
+    time_ns = numpy.arange(0, end_ns + 0.1, 0.2)
+    if windows:
+        fine = [numpy.arange(start, stop + 0.005, 0.01) for start, stop in READ_WINDOWS_NS]
+        time_ns = numpy.unique(numpy.round(numpy.concatenate([time_ns] + fine), 6))
+        time_ns = time_ns[time_ns <= end_ns]
+    high = (time_ns >= 1500) & (time_ns < 3500)
+    vins = numpy.where(high, 0.85, 0.55)
+    clock = numpy.where(numpy.round(time_ns % 10, 6) < 5, 1.8, 0.0)
+    vout = 1.05 + (vins - 0.55) + 0.003 * numpy.sin(2 * numpy.pi * time_ns / 10 + 0.7)
+    for step_ns, read_mv in ((1500, rising_mv), (3500, falling_mv)):
+        after = time_ns >= step_ns
+        vout[after] += read_mv / 1000 * numpy.exp(-(time_ns[after] - step_ns - 9) / SETTLE_TAU_NS)
+    return {"time": time_ns * 1e-9, "v(vout)": vout, "v(vins)": vins, "v(clk)": clock}
 
 
 # ---------------------------------------------------------------------------
@@ -163,6 +186,94 @@ def test_model_record_garbled_short_or_missing_fails(tmp_path):
     with pytest.raises(make_plots.sfdr.MeasurementError):
         make_plots.plot_model_samples(tmp_path / "none.txt", 58.0, "test", tmp_path / "c.png")
     assert not list(tmp_path.glob("*.png"))
+
+
+# ---------------------------------------------------------------------------
+# Settling against the settled period
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rising_mv, falling_mv", [(0.62, -0.17), (-0.17, 0.62)])
+def test_settle_reads_the_planted_errors_in_the_deck_order(rising_mv, falling_mv):
+    steps = make_plots.settle_steps(settle_wave(rising_mv, falling_mv), [rising_mv, falling_mv])
+    assert [step.name for step in steps] == ["rising", "falling"]
+    for step, read_mv, level_mv in zip(steps, (rising_mv, falling_mv), (-300, 300)):
+        assert step.offset_ns[0] == pytest.approx(-1, abs=0.02)
+        assert step.offset_ns[-1] == 9
+        assert step.error_mv[-1] == pytest.approx(read_mv, abs=1e-6)
+
+        # ripple cancelled, step level ahead of the clock rise, decay after it
+        before = step.offset_ns < -0.05
+        after = step.offset_ns > 0.05
+        assert numpy.allclose(step.error_mv[before], level_mv, atol=1e-6)
+        decay = read_mv * numpy.exp(-(step.offset_ns[after] - 9) / SETTLE_TAU_NS)
+        assert numpy.allclose(step.error_mv[after], decay, atol=1e-6)
+        assert step.clock[(step.offset_ns > 0.5) & (step.offset_ns < 4.5)].min() == 1.8
+        assert step.clock[step.offset_ns > 5.5].max() == 0
+
+
+@pytest.mark.parametrize("echoed_mv", [[-0.17, 0.62], [-0.62, 0.17], [1.24, -0.34], [0.62, -0.16],
+                                       [float("nan"), -0.17], [0.62], [0.62, -0.17, 0.62]])
+def test_settle_against_other_echoed_figures_fails(echoed_mv):
+    with pytest.raises(make_plots.PlotError):
+        make_plots.settle_steps(settle_wave(0.62, -0.17), echoed_mv)
+
+
+def test_settle_echoed_to_three_decimals_agrees():
+    steps = make_plots.settle_steps(settle_wave(0.6234, -0.1716), [0.623, -0.172])
+    assert [step.error_mv[-1] for step in steps] == pytest.approx([0.6234, -0.1716], abs=1e-6)
+
+
+def test_settle_outside_read_windows_or_short_fails():
+    with pytest.raises(make_plots.PlotError, match="read window"):
+        make_plots.settle_steps(settle_wave(0.62, -0.17, windows=False), [0.62, -0.17])
+    with pytest.raises(make_plots.PlotError, match="read window"):
+        make_plots.settle_steps(settle_wave(0.62, -0.17, end_ns=5485), [0.62, -0.17])
+
+
+def test_settle_with_a_missing_vector_a_lost_sample_or_no_step_fails():
+    wave = settle_wave(0.62, -0.17)
+    del wave["v(clk)"]
+    with pytest.raises(make_plots.PlotError):
+        make_plots.settle_steps(wave, [0.62, -0.17])
+    wave = settle_wave(0.62, -0.17)
+    wave["v(vout)"][numpy.argmin(numpy.abs(wave["time"] - 5484e-9))] = numpy.nan
+    with pytest.raises(make_plots.PlotError):
+        make_plots.settle_steps(wave, [0.62, -0.17])
+    wave = settle_wave(0.62, -0.17)
+    wave["v(vins)"] = 1.4 - wave["v(vins)"]
+    with pytest.raises(make_plots.PlotError, match="rising step"):
+        make_plots.settle_steps(wave, [0.62, -0.17])
+
+
+def test_settle_figure_from_a_synthetic_run(tmp_path):
+    wave = settle_wave(0.62, -0.17)
+    rows = numpy.column_stack([wave[name] for name in ("time", "v(vout)", "v(vins)", "v(clk)")])
+    write_wave(tmp_path / "settle_wave.txt", rows)
+    (tmp_path / "run.log").write_text("follow_ratio = 1\nsettle_error_mv = 0.62\n"
+                                      "settle_error_mv = -0.17\n")
+    steps = make_plots.read_settle_run(tmp_path)
+    assert [step.error_mv[-1] for step in steps] == pytest.approx([0.62, -0.17], abs=1e-6)
+    png = tmp_path / "settle.png"
+    make_plots.draw_settle(steps, "test run", png)
+    assert png.stat().st_size < 100_000
+    with open(png, "rb") as handle:
+        header = handle.read(24)
+    assert int.from_bytes(header[16:20], "big") == 800
+
+
+def test_settle_run_with_a_garbled_or_missing_file_fails(tmp_path):
+    (tmp_path / "run.log").write_text("settle_error_mv = 0.62\nsettle_error_mv = -0.17\n")
+    with pytest.raises(make_plots.PlotError):
+        make_plots.read_settle_run(tmp_path)
+    (tmp_path / "settle_wave.txt").write_text((CASES / "settle_wave_garbled.txt").read_text())
+    with pytest.raises(make_plots.PlotError):
+        make_plots.read_settle_run(tmp_path)
+    wave = settle_wave(0.62, -0.17)
+    rows = numpy.column_stack([wave[name] for name in ("time", "v(vout)", "v(vins)", "v(clk)")])
+    write_wave(tmp_path / "settle_wave.txt", rows)
+    (tmp_path / "run.log").write_text("settle_error_mv = 0.62\n")
+    with pytest.raises(make_plots.PlotError):
+        make_plots.read_settle_run(tmp_path)
 
 
 # ---------------------------------------------------------------------------

@@ -37,7 +37,10 @@ SETTLED_MV   = 0.05     # largest change between a level's last two held samples
 AGREE_MV     = 0.005    # waveform reads against the deck's own measures
 AGREE_DB     = 0.01     # plotted spectrum against the SFDR figure
 FLOOR_DBC    = -130.0   # plot level of an empty bin, below the axis
-ZOOM_MV      = 12.0     # error panel of the settling plot
+ZOOM_MV      = 6.0      # error panel of the settling plot
+LEAD_NS      = 1.0      # settling window ahead of a period's clock rise
+READ_NS      = 9.0      # held read after a period's clock rise
+GAP_NS       = 0.02     # widest sample spacing of a read window
 WIDTH_IN     = 8.0
 DPI          = 100
 PALETTE      = 128
@@ -48,7 +51,13 @@ BLOCKS_TEXT    = "Extracted sv_core; sv_clkgen, sv_bias and sv_buffer from their
 
 PLOTS = ("transfer", "settle", "sfdr_1_64", "sfdr_7_64", "model")
 
-Spectrum = collections.namedtuple("Spectrum", "bins levels_dbc carrier_v worst_bin worst_dbc")
+# settle bench periods, in the order the deck echoes its figures
+SETTLE_STEPS = (("rising",  1500.0, 3480.0, +1),
+                ("falling", 3500.0, 5480.0, -1))
+
+Spectrum   = collections.namedtuple("Spectrum", "bins levels_dbc carrier_v worst_bin worst_dbc")
+SettleStep = collections.namedtuple("SettleStep",
+                                    "name step_ns settled_ns offset_ns vout settled clock error_mv")
 
 
 class PlotError(Exception):
@@ -164,6 +173,72 @@ def value_at(time, values, instant):
     if not time[0] <= instant <= time[-1]:
         raise PlotError(f"{instant * 1e9:.1f} ns is outside the waveform")
     return float(numpy.interp(instant, time, values))
+
+
+def period_window(time, rise_ns):
+    """Time within the period of the samples from LEAD_NS before a clock rise to the read.
+
+    The settle bench resolves its waveform only inside its read windows, and
+    a span sampled more coarsely than GAP_NS is refused, so that no plot is
+    drawn from the coarse stretches between them.
+    """
+    offset_ns = numpy.asarray(time, dtype=float) * 1e9 - rise_ns
+    inside = offset_ns[(offset_ns >= -LEAD_NS) & (offset_ns <= READ_NS)]
+    edges = numpy.concatenate(([-LEAD_NS], inside, [READ_NS]))
+    if numpy.diff(edges).max() > GAP_NS:
+        raise PlotError(f"{rise_ns - LEAD_NS:.0f} to {rise_ns + READ_NS:.0f} ns is not sampled "
+                        f"as a read window")
+    return inside
+
+
+def settle_step(wave, name, step_ns, settled_ns, direction):
+    """VOUT of a step period against the settled period of the same level, at the same phase."""
+    # both periods inside read windows
+    time_ns = wave["time"] * 1e9
+    offset_ns = period_window(wave["time"], step_ns)
+    period_window(wave["time"], settled_ns)
+
+    # input step in the named direction
+    before, after = numpy.interp([step_ns - LEAD_NS, step_ns + READ_NS], time_ns, wave["v(vins)"])
+    if not (after - before) * direction > 0:
+        raise PlotError(f"the input makes no {name} step at {step_ns:.0f} ns")
+
+    # Both periods are read on the step period's samples, and the read itself
+    # is interpolated as the deck's measure takes it.
+    grid_ns = numpy.append(offset_ns[offset_ns < READ_NS], READ_NS)
+    vout = numpy.interp(grid_ns + step_ns, time_ns, wave["v(vout)"])
+    settled = numpy.interp(grid_ns + settled_ns, time_ns, wave["v(vout)"])
+    clock = numpy.interp(grid_ns + step_ns, time_ns, wave["v(clk)"])
+    if not numpy.all(numpy.isfinite([vout, settled, clock])):
+        raise PlotError(f"a sample of the {name} step is not finite")
+    return SettleStep(name, step_ns, settled_ns, grid_ns, vout, settled, clock,
+                      (vout - settled) * 1000)
+
+
+def settle_steps(wave, echoed_mv):
+    """Both steps of the settle bench, each read checked against the figure the deck echoed."""
+    missing = [name for name in ("time", "v(vout)", "v(vins)", "v(clk)") if name not in wave]
+    if missing:
+        raise PlotError(f"the waveform has no {', '.join(missing)}")
+    if len(echoed_mv) != len(SETTLE_STEPS):
+        raise PlotError(f"{len(echoed_mv)} echoed figures, {len(SETTLE_STEPS)} expected")
+
+    steps = []
+    for (name, step_ns, settled_ns, direction), echoed in zip(SETTLE_STEPS, echoed_mv):
+        step = settle_step(wave, name, step_ns, settled_ns, direction)
+        read_mv = step.error_mv[-1]
+        if not abs(read_mv - echoed) <= AGREE_MV:
+            raise PlotError(f"{name} step reads {read_mv:.4f} mV from the waveform, "
+                            f"{echoed:.4f} mV in the deck")
+        steps.append(step)
+    return steps
+
+
+def read_settle_run(folder):
+    """Both steps from a settle run's waveform and log."""
+    wave = read_waveform(folder / "settle_wave.txt", ["v(vout)", "v(vins)", "v(clk)"])
+    echoed_mv = read_echoed(folder / "run.log", "settle_error_mv", count=len(SETTLE_STEPS))
+    return settle_steps(wave, echoed_mv)
 
 
 def spectrum_dbc(samples, cycles):
@@ -304,55 +379,46 @@ def draw_transfer(levels, shift_mv, footer, path):
     return error_mv, slope
 
 
-def draw_settle(wave, reads, footer, path):
-    time_ns = wave["time"] * 1e9
-    vout = wave["v(vout)"]
+def draw_settle(steps, footer, path):
     figure, (top, bottom) = new_figure(6.4, rows=2)
-    window = time_ns >= 40
+    colours = ("C0", "C1")
 
-    # track phases shaded from the bench clock
-    track = wave["v(clk)"] > wave["v(clk)"].max() / 2
+    # track phase shaded from the bench clock
+    reference = steps[0]
+    track = reference.clock > reference.clock.max() / 2
     for axis in (top, bottom):
-        axis.fill_between(time_ns[window], 0, 1, where=track[window], color="0.92",
-                          transform=axis.get_xaxis_transform(), lw=0, label="track phase")
+        axis.fill_between(reference.offset_ns, 0, 1, where=track, color="0.92", lw=0,
+                          transform=axis.get_xaxis_transform(), label="track phase")
 
-    # output, input and final values
-    top.plot(time_ns[window], vout[window], color="C0", lw=1, label="VOUT")
-    source = top.twinx()
-    source.plot(time_ns[window], wave["v(vins)"][window], color="0.5", lw=0.8, ls="--",
-                label="input source")
-    source.set_ylabel("input source (V)", color="0.4")
-    for step in reads:
-        start, end = step["span_ns"]
-        top.hlines(step["final"], start, end, color="C3", lw=0.8, ls=":",
-                   label="final held value" if step["rising"] else None)
-        top.plot(step["read_ns"], step["held"], "o", color="C3", ms=4,
-                 label="first held sample" if step["rising"] else None)
-        top.annotate(f"{step['error_mv']:+.2f} mV", (step["read_ns"], step["held"]),
-                     textcoords="offset points", xytext=(6, -12 if step["rising"] else 6),
-                     fontsize=8, color="C3")
+    # VOUT of each step and of its settled period
+    for step, colour in zip(steps, colours):
+        top.plot(step.offset_ns, step.vout, color=colour, lw=1, label=f"{step.name} step")
+    for step in steps:
+        later_ns = step.settled_ns - step.step_ns
+        top.plot(step.offset_ns, step.settled, color="0.35", lw=0.8, ls=":",
+                 label=f"settled period, {later_ns:.0f} ns later" if step is reference else None)
     top.set_ylabel("VOUT (V)")
+    top.legend(loc="center right", fontsize=7)
     top.grid(alpha=0.3)
-    span = top.get_ylim()
-    shift = reads[0]["final"] - value_at(wave["time"], wave["v(vins)"], 79e-9)
-    source.set_ylim(span[0] - shift, span[1] - shift)
-    handles, labels = top.get_legend_handles_labels()
-    extra_handles, extra_labels = source.get_legend_handles_labels()
-    top.legend(handles + extra_handles, labels + extra_labels, loc="center right", fontsize=7)
 
-    # error against each step's final value, zoomed
-    for step in reads:
-        start, end = step["span_ns"]
-        inside = (time_ns >= start) & (time_ns <= end)
-        bottom.plot(time_ns[inside], (vout[inside] - step["final"]) * 1000, color="C0", lw=1)
-        bottom.plot(step["read_ns"], step["error_mv"], "o", color="C3", ms=4)
+    # difference from the settled period, zoomed
+    reads_mv = [step.error_mv[-1] for step in steps]
+    highest = max(reads_mv)
+    for step, colour, read_mv in zip(steps, colours, reads_mv):
+        bottom.plot(step.offset_ns, step.error_mv, color=colour, lw=1, label=f"{step.name} step")
+        bottom.plot(READ_NS, read_mv, "o", color=colour, ms=4)
+        bottom.annotate(f"{read_mv:+.3f} mV", (READ_NS, read_mv), textcoords="offset points",
+                        xytext=(-8, 6 if read_mv == highest else -12), ha="right", fontsize=8,
+                        color=colour)
     bottom.axhspan(-1, 1, color="C2", alpha=0.15, lw=0, label="within 1 mV")
-    bottom.set_ylim(-ZOOM_MV, ZOOM_MV)
-    bottom.set_ylabel("VOUT - final held value (mV)")
-    bottom.set_xlabel("time (ns)")
-    bottom.legend(loc="lower right", fontsize=8)
+    bottom.axvline(READ_NS, color="C3", lw=0.8, ls="--", label="read")
+    zoom = max(ZOOM_MV, 1.3 * max(abs(read_mv) for read_mv in reads_mv))
+    bottom.set_ylim(-zoom, zoom)
+    bottom.set_ylabel("VOUT - settled VOUT (mV)")
+    bottom.set_xlabel("time from the period's clock rise (ns)")
+    bottom.legend(loc="lower left", fontsize=7)
     bottom.grid(alpha=0.3)
-    bottom.set_xlim(40, time_ns[-1])
+    bottom.set_xlim(-LEAD_NS, READ_NS + 0.25)
 
     finish(figure, f"Settling of 300 mV steps at a track start, {CORNER_TEXT}, extracted core",
            footer, path)
@@ -420,25 +486,9 @@ def plot_transfer(runs, figures):
 def plot_settle(runs, figures):
     folder, command = simulate(MAIN_CONFIG, "settle", runs / "settle", judged=True)
     check_extracted(folder)
-    wave = read_waveform(folder / "settle_wave.txt", ["v(vout)", "v(vins)", "v(clk)"])
-
-    # read points of the settle bench, which prints the rising step's error first
-    echoed_mv = read_echoed(folder / "run.log", "settle_error_mv", count=2)
-    reads = []
-    for echoed, rising, span_ns, read_ns, final_ns in ((echoed_mv[0], True, (50, 80), 59, 79),
-                                                       (echoed_mv[1], False, (80, 110), 89, 109)):
-        held = value_at(wave["time"], wave["v(vout)"], read_ns * 1e-9)
-        final = value_at(wave["time"], wave["v(vout)"], final_ns * 1e-9)
-        error_mv = (held - final) * 1000
-        if abs(error_mv - echoed) > AGREE_MV:
-            raise PlotError(f"{'rising' if rising else 'falling'} step reads {error_mv:.4f} mV "
-                            f"from the waveform, {echoed:.4f} mV in the deck")
-        reads.append({"rising": rising, "span_ns": span_ns, "read_ns": read_ns,
-                      "held": held, "final": final, "error_mv": error_mv})
-
-    draw_settle(wave, reads, f"Run: {command}\n{BLOCKS_TEXT}.", figures / "settle.png")
-    print("settle: " + ", ".join(f"{'rising' if step['rising'] else 'falling'} "
-                                 f"{step['error_mv']:+.3f} mV" for step in reads))
+    steps = read_settle_run(folder)
+    draw_settle(steps, f"Run: {command}\n{BLOCKS_TEXT}.", figures / "settle.png")
+    print("settle: " + ", ".join(f"{step.name} {step.error_mv[-1]:+.3f} mV" for step in steps))
 
 
 def plot_sfdr_1_64(runs, figures):
