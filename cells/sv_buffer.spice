@@ -7,7 +7,7 @@
 * ---------------------------------------------------------------------------
 * Sizes
 * ---------------------------------------------------------------------------
-.param wpu = 14     lpu = 1      $ pull-up, 1.24 I_ref each, half the contract unit's drain and gate charge per ampere
+.param wpu = 14     lpu = 1      $ pull-up unit, 1.25 I_ref, half the contract unit's drain and gate charge per ampere
 .param wf  = 20     lf  = 0.5    $ follower finger, eight of them: |Vgs| 0.70 V at ss_cold with 0.85 V in; twelve loaded SO, droop -1.86 against -1.32 mV (ss, 125 C, 0.55 V)
 .param wc  = 20     lc  = 0.35   $ drain bootstrap finger, eight: its gate is on SO too; buffer_slope -1.77% at ss_cold against -1.49% with twelve
 .param wsk = 5      lsk = 1      $ contract unit of the VBN diode
@@ -15,29 +15,65 @@
 .param wn  = 5      ln0 = 0.9    $ native level-shift finger, longest bin for the least drain-induced lowering
 .param wst = 10     lst = 1      $ floor reference diode finger, four in parallel at I_ref
 .param wdc = 10     ldc = 10     $ decoupling capacitor finger, about 0.85 pF
-.param lsh = 26.6                $ about 13 kOhm, 2 I_ref across it sets VCN - IN; 15.3 kOhm left McnA 38 mV of headroom at ss_cold, 0.85 V
+.param lsh = 9.2                $ 5 I_ref across it sets VCN - IN; VCN within 5 mV under the former 2 I_ref chain's at every corner, for McnA's headroom
 
 * ---------------------------------------------------------------------------
-* Pull-up on VBP
+* Pull-up on its own gate node
 * ---------------------------------------------------------------------------
-XMpua   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ about 14 I_ref in all, rising slew 0.31 V/ns at ss_cold
-XMpub   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpuc   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpud   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpue   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpuf   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpug   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpuh   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpui   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpuj   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpuk   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMpul   OUT     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpua   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ 15 I_ref in all, rising slew 0.31 V/ns at ss_cold
+XMpub   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpuc   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpud   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpue   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpuf   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpug   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpuh   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpui   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpuj   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpuk   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpul   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+
+* pull-up gate diode and its feed
+* Every output step kicks the pull-up gates through their gate-drain
+* capacitance, most of it near the triode edge at the top of the range when
+* cold. On the beta multiplier's decoupled VBP the kick took about a
+* microsecond to recover and shifted the follower's level shift at the held
+* read. A diode of the pull-up's own unit drains it in about 2 ns.
+XMpda   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ eight units, tau about 1.9 ns at ss_cold with the sixteen gates on the node
+XMpdb   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpdc   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpdd   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpde   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpdf   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpdg   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpdh   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMkpa   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ ten units, 1.25 I_ref for each diode unit; their drains hold still, so VBN takes no kick
+XMkpb   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkpc   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkpd   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkpe   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkpf   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkpg   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkph   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkpi   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkpj   pullgate VBN      VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+
+* sink gate diode and its feed
+* The replica and VCN sinks' drains swing with the signal, and on VBN their
+* kick reached the pull-up feed. They sit on a diode of their own unit.
+XMpna   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ four pull-up units, 5 I_ref
+XMpnb   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpnc   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpnd   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMsda   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ five units at I_ref each, tau about 0.8 ns with the fourteen sinks
+XMsdb   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMsdc   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMsdd   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMsde   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 
 * VBP decoupling
-* The pull-up drains kick VBP on every output step, and the bias diode takes
-* tens of nanoseconds to pull it back, which shows as drift between held
-* reads. The capacitor holds the kick to about 1 mV and slows its recovery past
-* the read interval.
+* The bias nodes now gate only devices whose drains hold still. The
+* capacitors stay to filter the beta multiplier's noise before the feeds.
 XMdpa   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}  $ 12 pF in all, inverted at every corner
 XMdpb   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
 XMdpc   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
@@ -54,7 +90,7 @@ XMdpm   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={
 XMdpn   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
 
 * VBN decoupling
-XMdna   VSS     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}  $ 6.8 pF in all, against the kick of the sinks on VCN and the replica
+XMdna   VSS     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}  $ 6.8 pF in all
 XMdnb   VSS     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
 XMdnc   VSS     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
 XMdnd   VSS     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
@@ -92,19 +128,39 @@ XMb8    VSS     IN      drain   drain   sky130_fd_pr__pfet_01v8_lvt  W={wc} L={l
 * ---------------------------------------------------------------------------
 XMra    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}  $ two fingers for eight followers, as three were for twelve, so replica sits at IN; three left VCN 20 mV high and McnA 33 mV of headroom at ss_cold
 XMrb    replica replica OUT     OUT     sky130_fd_pr__pfet_01v8_lvt  W={wf} L={lf} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-XMkra   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ 5 I_ref, 3 through the replica diode and 2 from the shift chain
-XMkrb   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMkrc   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMkrd   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMkre   replica VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkra   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ 8 I_ref, 3 through the replica diode and 5 from the shift chain
+XMkrb   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkrc   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkrd   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkre   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkrf   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkrg   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkrh   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMrca   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ holds the sinks' drains still; their channel-length modulation moved the replica current with IN and took buffer_slope at tt to -1.70%
+XMrcb   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrcc   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrcd   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode gate
+* The gate sits one cascode Vgs above a resistor drop of 1.25 I_ref, which
+* rises when hot as the sinks' V_DS(sat) does. It leaves each sink 98 to 149 mV
+* and each cascode at least 148 mV above saturation at the three corners.
+XMpcb   cascode pullgate VDD    VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ one pull-up unit, 1.25 I_ref
+XMdcb   cascode cascode cascrail VSS    sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ a cascode finger
+XRcb    cascrail VSS    VSS     sky130_fd_pr__res_high_po_0p69 l=54  $ about 26 kOhm, 0.2 to 0.3 V
 
 * ---------------------------------------------------------------------------
-* Cascode gate shift, VCN = replica + 2 I_ref x Rshift
+* Cascode gate shift, VCN = replica + 5 I_ref x Rshift
 * ---------------------------------------------------------------------------
-XMpla   lift    VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wbp} L={lbp} ad={0.29*wbp} as={0.29*wbp} pd={2*(wbp+0.29)} ps={2*(wbp+0.29)}  $ 2 I_ref into the chain
-XMplb   lift    VBP     VDD     VDD     sky130_fd_pr__pfet_01v8      W={wbp} L={lbp} ad={0.29*wbp} as={0.29*wbp} pd={2*(wbp+0.29)} ps={2*(wbp+0.29)}
+XMpla   lift    pullgate VDD    VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ 5 I_ref into the chain; at 2 I_ref the lift node lagged a rising step by 16 mV at the sampling edge at ss, 1.9 V, -40 C
+XMplb   lift    pullgate VDD    VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMplc   lift    pullgate VDD    VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
+XMpld   lift    pullgate VDD    VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
 XMnda   lift    lift    shift   VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ diode at the density of the VCN follower, cancels its Vgs
 XMndb   lift    lift    shift   VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMndc   lift    lift    shift   VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMndd   lift    lift    shift   VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMnde   lift    lift    shift   VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XRsh    shift   replica VSS     sky130_fd_pr__res_high_po_0p69 l={lsh}
 
 * The natives sit in the substrate. Diode and follower carry the same density
@@ -115,12 +171,12 @@ XMnvc   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={l
 XMnvd   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMnve   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMnvf   VDD     lift    VCN     VSS     sky130_fd_pr__nfet_03v3_nvt  W={wn} L={ln0} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMkva   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ six units: at three VCN still fell 40 mV/ns at the ss_cold sampling edge after a falling step
-XMkvb   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMkvc   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMkvd   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMkve   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMkvf   VCN     VBN     VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkva   VCN     sinkgate VSS    VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ six units: at three VCN still fell 40 mV/ns at the ss_cold sampling edge after a falling step
+XMkvb   VCN     sinkgate VSS    VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkvc   VCN     sinkgate VSS    VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkvd   VCN     sinkgate VSS    VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkve   VCN     sinkgate VSS    VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
+XMkvf   VCN     sinkgate VSS    VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 
 * ---------------------------------------------------------------------------
 * VCN floor

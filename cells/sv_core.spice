@@ -20,7 +20,7 @@
 .param wssa = 11    $ VIN to SO: its charge at the PH1 fall offsets the PH2 kick of Ssb; droop at ss_cold, 125 C, 0.55 / 0.85 V: -1.54 / 0.04 mV at 8 um, -0.93 / -0.88 at 11, -0.72 / -1.19 at 12 (third cut's layout, extracted)
 .param wssb = 4     $ node B to SO, 4/0.15 um; 8 um added 0.9 mV of droop at ss_cold, 0.55 V, 125 C (design notes section 14)
 .param wff = 2      $ about 9 fF across S5; 18 to 50 fF damped the hold loop a little and slowed settling
-.param wso = 6      $ about 77 fF from G1 to SO; rising settling at ss_cold 2.2 mV at 9 fF and 1.1 mV at 55 fF (schematic), about 1 mV a micrometre of wso
+.param wso = 6.2    $ about 82 fF from G1 to SO; balances the rising error at ss, 1.7 V between -40 and 125 C against the settled held sample
 .param win = 12     $ about 300 fF on VIN, takes the switches' charge at the sampling edge
 
 * ---------------------------------------------------------------------------
@@ -130,9 +130,10 @@ XCff   G1   B    sky130_fd_pr__cap_mim_m3_1  w={wff} l={wff}
 * the X nodes, rising behind VCN, lift the Mn gates. The capacitor puts part
 * of SO's step, which is VIN's, straight onto G1 and slows the rest through
 * S1, so that G1 ends the track phase a little low and cancels the lift.
-* The balance moves by about 1 mV a micrometre of wso at ss_cold and hardly
-* at tt and ff_hot. It carries no charge in either phase: SO sits at VIN in
-* track and at node B, which is G1, in hold.
+* The balance moves by about 1.3 mV a micrometre of wso at ss_cold, 1.6 mV
+* at ss and 125 C, and hardly at tt, ff_hot or 1.9 V, where S1 is strong. It
+* carries no charge in either phase: SO sits at VIN in track and at node B,
+* which is G1, in hold.
 XCso   G1   SO   sky130_fd_pr__cap_mim_m3_1  w={wso} l={wso}
 
 * input decoupling

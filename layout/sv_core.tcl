@@ -19,7 +19,7 @@ set ls   0.15
 set wssa 11      ;# sense switch Ssa, VIN to SO
 set wssb 4       ;# sense switch Ssb, node B to SO
 set wff  2       ;# Cff, G1 to node B
-set wso  6       ;# Cso, G1 to SO
+set wso  6.2     ;# Cso, G1 to SO
 set win  12      ;# Cin
 
 set ncn  8       ;# fingers a side
