@@ -15,7 +15,7 @@
 .param wn  = 5      ln0 = 0.9    $ native level-shift finger, longest bin for the least drain-induced lowering
 .param wst = 10     lst = 1      $ floor reference diode finger, four in parallel at I_ref
 .param wdc = 10     ldc = 10     $ decoupling capacitor finger, about 0.85 pF
-.param lsh = 9.2                $ 5 I_ref across it sets VCN - IN; VCN within 5 mV under the former 2 I_ref chain's at every corner, for McnA's headroom
+.param lsh = 9.2                $ about 4.5 kOhm, 5 I_ref across it sets VCN - IN (0.22 to 0.19 V at ss_cold, where McnA's headroom binds)
 
 * ---------------------------------------------------------------------------
 * Pull-up on its own gate node
@@ -72,8 +72,9 @@ XMsdd   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L
 XMsde   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 
 * VBP decoupling
-* The bias nodes now gate only devices whose drains hold still. The
-* capacitors stay to filter the beta multiplier's noise before the feeds.
+* The bias nodes gate only devices whose drains hold still. The capacitors
+* filter the beta multiplier's noise before the feeds: without them the track
+* noise estimate at VOUT rises from 238 to 284 uV at tt.
 XMdpa   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}  $ 12 pF in all, inverted at every corner
 XMdpb   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
 XMdpc   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}

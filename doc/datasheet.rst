@@ -5,7 +5,7 @@ akisvtrackhold datasheet
 1 Design
 ========
 
-akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor, in SKY130 at 1.8 V and 100 MS/s. It holds its sample on MOS gates alone, with no hold capacitor and no trim. The core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S2 = 1, S3 = 3 and S4 = 2 on the held gates cancel the clock feedthrough in the held current sum, with one unit of S1 onto G1 and two of S5 closing the hold loop. Two capacitors sit on G1: Cff (9 fF) to node B, which damps both of the cell's loops, and Cso (77 fF) to SO, which carries part of the input's step onto G1 in track. NMOS cascodes on VCN and common-gate PMOS devices on VCP give both sides of the cell equal drain voltages. Mn1 to Mn4 and their cascodes share an isolated p-well whose forward bias falls with temperature. The output is taken from a sense node SO, joined to VIN in track by a switch Ssa on PH1 and to the cell's node B in hold by a switch Ssb on PH2; neither enters the weighting, and the held output carries none of the cell's track offset. A bootstrapped pfet_01v8_lvt source follower lifts SO to VOUT and drives the ADC's StrongARM comparator.
+akisvtrackhold is a track-and-hold for the supply-droop sensing ADC of a processor, in SKY130 at 1.8 V and 100 MS/s. It holds its sample on MOS gates alone, with no hold capacitor and no trim. The core is the compensated switched-voltage cell of "Switched-Voltage Sample/Hold Circuit Compensated for Clock Feedthrough and Channel-Length Modulation Effect" (section 3). Four nfet_01v8_lvt devices in the cell's 1:2 ratio sit under a two-PMOS mirror, and unit switches weighted S2 = 1, S3 = 3 and S4 = 2 on the held gates cancel the clock feedthrough in the held current sum, with one unit of S1 onto G1 and two of S5 closing the hold loop. Two capacitors sit on G1: Cff (9 fF) to node B, which damps both of the cell's loops, and Cso (82 fF) to SO, which carries part of the input's step onto G1 in track. NMOS cascodes on VCN and common-gate PMOS devices on VCP give both sides of the cell equal drain voltages. Mn1 to Mn4 and their cascodes share an isolated p-well whose forward bias falls with temperature. The output is taken from a sense node SO, joined to VIN in track by a switch Ssa on PH1 and to the cell's node B in hold by a switch Ssb on PH2; neither enters the weighting, and the held output carries none of the cell's track offset. A bootstrapped pfet_01v8_lvt source follower lifts SO to VOUT and drives the ADC's StrongARM comparator. Its pull-ups and sinks take their gates from diodes of their own, which recover from the kick of an output step within a few nanoseconds.
 
 The IP has four blocks, each one hand-written SPICE file in cells/.
 
@@ -83,34 +83,34 @@ Row                                                              Limit          
 ================================================================ ================= ============ ============ ============
 hold_error                                                       within 4 mV       0.13 mV      0.23 mV      -0.25 mV
 hold_error_sigma                                                 at most 5 mV      0.19 mV      --           --
-gain_error                                                       within 3%         -1.43%       -1.92%       -2.19%
-settling, rising step                                            within 1 mV       0.35 mV      0.43 mV      -0.06 mV
-settling, falling step                                           within 1 mV       0.26 mV      0.67 mV      0.21 mV
-droop, 0.55 V at 125 C                                           within 1.5 mV     -0.80 mV     -1.29 mV     -0.53 mV
-droop, 0.85 V at 125 C                                           within 1.5 mV     -0.24 mV     0.25 mV      -0.26 mV
-sfdr, 1/64 of fs                                                 at least 44 dB    52.2 dB      48.3 dB      52.0 dB
-power                                                            at most 2.2 mW    1.81 mW      --           --
-function_tt                                                      at most 5 mV      1.30 mV      --           --
-function                                                         at most 5 mV      1.30 mV      1.85 mV      1.21 mV
+gain_error                                                       within 3%         -1.17%       -1.58%       -1.98%
+settling, rising step                                            within 1 mV       0.53 mV      0.28 mV      -0.06 mV
+settling, falling step                                           within 1 mV       0.04 mV      -0.57 mV     0.27 mV
+droop, 0.55 V at 125 C                                           within 1.5 mV     -0.78 mV     -1.10 mV     -0.59 mV
+droop, 0.85 V at 125 C                                           within 1.5 mV     -0.42 mV     0.21 mV      -0.44 mV
+sfdr, 1/64 of fs                                                 at least 44 dB    52.1 dB      49.3 dB      51.8 dB
+power                                                            at most 2.2 mW    2.07 mW      --           --
+function_tt                                                      at most 5 mV      1.37 mV      --           --
+function                                                         at most 5 mV      1.37 mV      1.77 mV      1.34 mV
 stability                                                        at most 10%       0%           0%           0%
-startup_settle, bias current within 2% after a 20 us supply ramp at most 5 us      0 us         2.4 us       0 us
+startup_settle, bias current within 2% after a 20 us supply ramp at most 5 us      0 us         1.9 us       0 us
 startup_current                                                  at least 1 uA     68.9 uA      49.9 uA      99.7 uA
-model_agreement                                                  at most 1.5 mV    0.30 mV      0.22 mV      0.42 mV
-sfdr_model (stretch)                                             at least 54 dB    52.8 dB      49.6 dB      52.5 dB
+model_agreement                                                  at most 1.5 mV    0.25 mV      0.23 mV      0.22 mV
+sfdr_model (stretch)                                             at least 54 dB    52.6 dB      50.1 dB      52.4 dB
                                                                                    missed       missed       missed
 hold_error_2mv (stretch)                                         within 2 mV       0.13 mV      0.23 mV      -0.25 mV
 ================================================================ ================= ============ ============ ============
 
-The sigma row is a fixed-seed mismatch run of 30 samples at tt; with the output on SO the cell's mismatch no longer reaches the held output (4.59 mV on the third cut's core with the output at node B). The stability row's step passes through Ssa and the buffer; node B's track loop has its own row, track_loop_overshoot (section 4.2). Power is the whole IP's supply power during the sfdr run. The model rows are on the behavioural model, characterised from the extracted core at each corner (section 6).
+The settling figures compare the first held sample after a 300 mV step at a track start with the held sample of the same level 1.98 us later, when the bias has settled. The sigma row is a fixed-seed mismatch run of 30 samples at tt; with the output on SO the cell's mismatch no longer reaches the held output (4.59 mV on the third cut's core with the output at node B). The stability row's step passes through Ssa and the buffer; node B's track loop has its own row, track_loop_overshoot (section 4.2). Power is the whole IP's supply power during the sfdr run. The model rows are on the behavioural model, characterised from the extracted core at each corner (section 6).
 
 The hold error at the ends of the range comes from the hold bench's two more track-and-holds.
 
 ============ ============ ============ ============
 Input        tt           ss_cold      ff_hot
 ============ ============ ============ ============
-0.55 V       0.11 mV      0.35 mV      -0.19 mV
+0.55 V       0.21 mV      0.45 mV      -0.11 mV
 0.70 V       0.13 mV      0.23 mV      -0.25 mV
-0.85 V       0.41 mV      0.37 mV      -0.12 mV
+0.85 V       0.39 mV      0.16 mV      -0.13 mV
 ============ ============ ============ ============
 
 4.2 Budget rows of the blocks
@@ -125,30 +125,30 @@ clkgen_nonoverlap               100 to 400 ps     194 ps     251 ps     165 ps
 clkgen_nonoverlap_sampling      100 to 400 ps     167 ps     218 ps     140 ps
 clkgen_ph1_fall                 at most 150 ps    27 ps      30 ps      29 ps
 clkgen_track_time               at least 4.4 ns   4.80 ns    4.74 ns    4.82 ns
-buffer_slope                    within 1.5%       -1.45%     -1.80%     -2.13%
+buffer_slope                    within 1.5%       -1.24%     -1.51%     -1.96%
                                                              missed     missed
-buffer_headroom                 at most 1.60 V    1.351 V    1.547 V    1.121 V
-buffer_drift                    within 0.2 mV     0.15 mV    --         0.16 mV
+buffer_headroom                 at most 1.60 V    1.353 V    1.547 V    1.129 V
+buffer_drift                    within 0.2 mV     0.01 mV    --         0.003 mV
 strongarm_load_decides          1                 1          1          1
 track_offset_lambda_p           within 0.75 mV    0.49 mV    -0.40 mV   2.58 mV
                                                                         missed
-track_offset_lambda_n           within 0.75 mV    0.16 mV    -0.18 mV   0.66 mV
-headroom_mn                     at least 50 mV    89 mV      71 mV      84 mV
-headroom_mcn                    at least 50 mV    214 mV     50.5 mV    127 mV
+track_offset_lambda_n           within 0.75 mV    0.16 mV    -0.19 mV   0.66 mV
+headroom_mn                     at least 50 mV    87 mV      69 mV      84 mV
+headroom_mcn                    at least 50 mV    217 mV     52.7 mV    128 mV
 headroom_mp                     at least 50 mV    150 mV     204 mV     56 mV
 headroom_mcp                    at least 50 mV    268 mV     263 mV     63 mV
-hold_loop_overshoot             at most 10%       3.6%       13.1%      4.1%
+hold_loop_overshoot             at most 10%       3.1%       11.8%      4.1%
                                                              missed
-track_loop_overshoot            at most 10%       3.7%       2.1%       8.5%
+track_loop_overshoot            at most 10%       3.9%       2.2%       8.5%
 hold_offset_lambda              within 0.75 mV    -0.02 mV   -0.06 mV   0.08 mV
-model_pedestal                  within 4 mV       0.13 mV    0.21 mV    -0.20 mV
+model_pedestal                  within 4 mV       0.15 mV    0.22 mV    -0.18 mV
 core_tau_a                      at most 0.35 ns   0.63 ns    0.69 ns    0.62 ns
                                                   missed     missed     missed
 core_tau_b                      at most 0.35 ns   1.09 ns    1.12 ns    1.15 ns
                                                   missed     missed     missed
 =============================== ================= ========== ========== ==========
 
-The core_tau rows are sv_core's own configuration; core_tau also prints node A's overshoot on its step, 3.1%, 1.9% and 9.0%. The hold loop's step at 0.55 V is monotonic at every corner; the figure is the 0.85 V step's, on node B, and at 0.85 V SO overshoots 8.2%, 23.4% and 6.3% and VOUT 1.5%, 11.0% and 2.5%. track_loop_overshoot is node B's overshoot with PH1 held on after 30 mV steps about 0.55, 0.70 and 0.85 V, and hold_offset_lambda is G1 - VIN in hold at DC at the same levels; each gives its worst level.
+The core_tau rows are sv_core's own configuration; core_tau also prints node A's overshoot on its step, 3.1%, 1.9% and 9.0%. The hold loop's step at 0.55 V is monotonic at every corner; the figure is the 0.85 V step's, on node B, and at 0.85 V SO overshoots 7.3%, 20.4% and 6.1% and VOUT 0%, 4.2% and 1.5%. track_loop_overshoot is node B's overshoot with PH1 held on after 30 mV steps about 0.55, 0.70 and 0.85 V, and hold_offset_lambda is G1 - VIN in hold at DC at the same levels; each gives its worst level.
 
 4.3 Spectra and curves
 ----------------------
@@ -159,30 +159,31 @@ The plots in doc/plots/ are made by ``make plots`` (doc/plots/make_plots.py), wh
 Plot                   Content
 ====================== ==============================================================
 transfer.png           held VOUT at 13 DC levels, with the error from the end-point
-                       line (at most 0.19 mV, end-point gain error -1.31%)
-settle.png             VOUT after the 300 mV steps at a track start, first held
-                       sample 0.35 mV (rising) and 0.26 mV (falling) off
-sfdr_1_64.png          64 held samples at 1.5625 MHz, SFDR 52.2 dB set by H2
-sfdr_7_64.png          64 held samples at 10.9375 MHz, SFDR 35.6 dB set by H2
-sfdr_model_4096.png    the model's 4096 samples at 65/4096 of fs, SFDR 52.8 dB
+                       line (at most 0.21 mV, end-point gain error -1.17%)
+settle.png             VOUT in the period of each 300 mV step against the settled
+                       period 1.98 us later, first held sample 0.53 mV (rising)
+                       and 0.04 mV (falling) off
+sfdr_1_64.png          64 held samples at 1.5625 MHz, SFDR 52.1 dB set by H2
+sfdr_7_64.png          64 held samples at 10.9375 MHz, SFDR 35.4 dB set by H2
+sfdr_model_4096.png    the model's 4096 samples at 65/4096 of fs, SFDR 52.6 dB
 sv_core_layout.png     the drawn core
 ====================== ==============================================================
 
-The second harmonic at both tones comes from the cell's acquisition lead, which falls with the input level (section 6). At 7/64 of fs the input moves seven times faster, and the SFDR is 35.6 dB at tt; this tone is not a row of the specification.
+The second harmonic at both tones comes from the cell's acquisition lead, which falls with the input level (section 6). At 7/64 of fs the input moves seven times faster, and the SFDR is 35.4 dB at tt; this tone is not a row of the specification.
 
 5 Layout
 ========
 
-sv_core is drawn by layout/sv_core.tcl in Magic from the kit's device generators, in 4531.2 um2 (sv_core.area_um2). The PMOS well, with the mirror under the Mcp pair, stands beside the cell's own deep n-well, where McnA, the two common-centroid rows of Mn1 to Mn4 with their dummies, McnB and the switch row rise in that order, so that node B joins Mcp1, McnB and the switch drains at one level. Each cascode is one generator cell on shared diffusion with its strips on li. The sense switches Ssa (11/0.15 um) and Ssb (4/0.15 um), Cso (6 x 6 um) and Cff (2 x 2 um) sit left of the switch row beside node B's and G1's trunks, and the held gates' trunks run on the right. Node B, G1 to G4, A, XA and XB are labelled. The following table gives the extracted wiring capacitance of the internal nodes, summed over the capacitors that name each node (``signoff run signoff/sv_core.toml``).
+sv_core is drawn by layout/sv_core.tcl in Magic from the kit's device generators, in 4531.2 um2 (sv_core.area_um2). The PMOS well, with the mirror under the Mcp pair, stands beside the cell's own deep n-well, where McnA, the two common-centroid rows of Mn1 to Mn4 with their dummies, McnB and the switch row rise in that order, so that node B joins Mcp1, McnB and the switch drains at one level. Each cascode is one generator cell on shared diffusion with its strips on li. The sense switches Ssa (11/0.15 um) and Ssb (4/0.15 um), Cso (6.2 x 6.2 um) and Cff (2 x 2 um) sit left of the switch row beside node B's and G1's trunks, and the held gates' trunks run on the right. Node B, G1 to G4, A, XA and XB are labelled. The following table gives the extracted wiring capacitance of the internal nodes, summed over the capacitors that name each node (``signoff run signoff/sv_core.toml``).
 
 ============ ========
 Node         Wiring
 ============ ========
-node B       28.7 fF
+node B       28.8 fF
 node A       38.0 fF
 XA, XB       20.0 fF, 20.4 fF
-G1 to G4     22.6, 22.1, 18.5, 21.1 fF
-SO           11.3 fF
+G1 to G4     22.9, 22.1, 18.5, 21.1 fF
+SO           11.7 fF
 ============ ========
 
 Magic's full DRC and KLayout's deck find no error, netgen matches the extracted netlist to cells/sv_core.spice, and every row bench simulates the capacitance-only extraction.
@@ -195,20 +196,20 @@ model/sv_trackhold.sv is a timed real-number SystemVerilog model that runs in Ic
 =================================== ============ ============ ============
 Parameter                           tt           ss_cold      ff_hot
 =================================== ============ ============ ============
-offset, VOUT - VIN in track         502.53 mV    700.34 mV    273.73 mV
-pedestal at 0.70 V                  0.13 mV      0.21 mV      -0.20 mV
-linear term of the cubic            -1.29%       -1.25%       -2.02%
-quadratic term                      0.007 /V     -0.023 /V    0.012 /V
-cubic term                          -0.050 /V2   -0.279 /V2   -0.059 /V2
-cubic fit residual, 7 levels        0.02 mV      0.09 mV      0.03 mV
-tau, rising and falling steps       0.53, 0.33   0.69, 0.33   0.43, 0.33
+offset, VOUT - VIN in track         504.87 mV    699.54 mV    282.14 mV
+pedestal at 0.70 V                  0.15 mV      0.22 mV      -0.18 mV
+linear term of the cubic            -1.04%       -0.94%       -1.81%
+quadratic term                      0.007 /V     -0.018 /V    0.011 /V
+cubic term                          -0.058 /V2   -0.282 /V2   -0.068 /V2
+cubic fit residual, 7 levels        0.03 mV      0.08 mV      0.03 mV
+tau, rising and falling steps       0.62, 0.37   0.84, 0.37   0.48, 0.36
                                     ns           ns           ns
-acquisition lead at 0.70 V          1.21 ns      1.21 ns      1.31 ns
-lead slope over the input           -2.99 ns/V   -3.70 ns/V   -2.96 ns/V
-droop rate at 0.70 V                -0.6 mV/us   6.6 mV/us    -13.1 mV/us
+acquisition lead at 0.70 V          1.30 ns      1.33 ns      1.39 ns
+lead slope over the input           -3.08 ns/V   -3.70 ns/V   -3.03 ns/V
+droop rate at 0.70 V                -6.2 mV/us   2.4 mV/us    -19.7 mV/us
 =================================== ============ ============ ============
 
-The lead is the model's, counted from its tracked input, which lags the input by tau. Over a 32-period ramp from 0.55 to 0.85 V the model's held samples agree with the transistors' within 0.30, 0.22 and 0.42 mV. Its 4096-sample SFDR at 65/4096 of fs (1.587 MHz) is 52.8, 49.6 and 52.5 dB, close to the transistors' 52.2, 48.3 and 52.0 dB at 1/64 of fs, and set by the same second harmonic. A model without the lead agreed only within 2.84 mV at tt on the second cut (design notes, section 13). The droop rate is the change from the normal held read to a read 20 ns later in an extended hold at 0.70 V; at ss_cold, where leakage is least, it is 6.6 mV/us (0.13 mV over those 20 ns), a cause that was not traced. The model's own test (model/sv_trackhold_test.sv, ``make model``) checks a DC level, a hold, a step and a ramp against the equations and fails on any unknown output.
+The lead is the model's, counted from its tracked input, which lags the input by tau. Over a 32-period ramp from 0.55 to 0.85 V the model's held samples agree with the transistors' within 0.25, 0.23 and 0.22 mV. Its 4096-sample SFDR at 65/4096 of fs (1.587 MHz) is 52.6, 50.1 and 52.4 dB, close to the transistors' 52.1, 49.3 and 51.8 dB at 1/64 of fs, and set by the same second harmonic. A model without the lead agreed only within 2.84 mV at tt on the second cut (design notes, section 13). The droop rate is the change from the normal held read to a read 20 ns later in an extended hold at 0.70 V; at ss_cold, where leakage is least, it is 2.4 mV/us (0.05 mV over those 20 ns), a cause that was not traced. The model's own test (model/sv_trackhold_test.sv, ``make model``) checks a DC level, a hold, a step and a ramp against the equations and fails on any unknown output.
 
 7 Noise estimate
 ================
@@ -220,22 +221,22 @@ The following table gives the estimates from ``signoff sim signoff/akisvtrackhol
 =================================== ========== ========== ==========
 Estimate                            tt         ss_cold    ff_hot
 =================================== ========== ========== ==========
-track noise at VOUT                 191        155        239
-sampled onto the held gates         1037       861        1272
+track noise at VOUT                 238        192        299
+sampled onto the held gates         1038       862        1276
 kT/C hand check                     535        471        616
-hold noise at VOUT                  558        467        687
-follower and bias alone, hold       244        184        333
-one held read at VOUT               1165       970        1423
+hold noise at VOUT                  570        472        711
+follower and bias alone, hold       355        263        504
+one held read at VOUT               1173       975        1439
 =================================== ========== ========== ==========
 
-In track VOUT follows VIN through Ssa, so the cell's own noise is not in the track noise at VOUT. The sampled part exceeds kT/C because G2 samples node B, which carries the cell's channel noise. The poly resistors make noise in .noise: the buffer's level-shift resistor adds 16.9 uV and the bias resistor 14.6 uV to the track noise at VOUT at tt, and the bench prints no figure if either share is zero.
+In track VOUT follows VIN through Ssa, so the cell's own noise is not in the track noise at VOUT. The sampled part exceeds kT/C because G2 samples node B, which carries the cell's channel noise. The poly resistors make noise in .noise: the buffer's level-shift resistor adds 20.2 uV and the bias resistor 13.9 uV to the track noise at VOUT at tt, and the bench prints no figure if either share is zero.
 
 8 Crossings
 ===========
 
-``make crossings`` runs each block's shortest bench at six crossings that the sign-off corners leave out: ff at 1.7 V and 125 C, ss at 1.9 V and -40 C, tt with resistors and capacitors high and low, and sf and fs at tt supply. It is a make target outside CI, and doc/crossings.rst holds its results, misses included. Every block runs at every crossing, and all judged rows are met except two, each already on the pending list. The worst met figures are a hold error of 0.21 mV, 0% overshoot, 161 ps of non-overlap, 71 mV of Mn headroom, 54 mV of Mp headroom and 52 uA of bias current at start-up. track_offset_lambda_p misses at ff with 1.7 V and 125 C (1.55 mV) and at fs (0.78 mV) against 0.75 mV, and buffer_slope misses at ff with 1.7 V and 125 C (-2.25%), at tt with resistors and capacitors low (-1.53%) and at fs (-1.61%) against 1.5%.
+``make crossings`` runs each block's shortest bench, and the settle bench, at seven crossings that the sign-off corners leave out: ff at 1.7 V and 125 C, ss at 1.9 V and -40 C, ss at 1.7 V and 125 C, tt with resistors and capacitors high and low, and sf and fs at tt supply. It is a make target outside CI, and doc/crossings.rst holds its results, misses included. Every block runs at every crossing. Settling is met at every crossing, at most 0.87 mV (tt with resistors and capacitors high), and so are the hold error (at most 0.35 mV), stability, the clock generator's rows and start-up. track_offset_lambda_p misses at ff with 1.7 V and 125 C (1.56 mV), at ss with 1.7 V and 125 C (0.79 mV) and at fs (0.79 mV) against 0.75 mV, and buffer_slope misses at ff with 1.7 V and 125 C (-2.11%) and at ss with 1.7 V and 125 C (-1.78%) against 1.5%; both rows are already on the pending list. headroom_mp misses at ss with 1.7 V and 125 C, 9.2 mV against 50 mV, where Mp1 and Mp2 keep 0.21 V of V_DS at the top of the range; the revision before the buffer's gate nodes gives 9.0 mV there, and the miss stands on the pending list.
 
 9 Rows not met
 ==============
 
-The following rows miss at one or more corners and stand on signoff/pending with their causes and best figures: hold_loop_overshoot (ss_cold), track_offset_lambda_p (ff_hot), buffer_slope (ss_cold and ff_hot), core_tau_a and core_tau_b, and the stretch row sfdr_model. The design notes record the attempts on each.
+The following rows miss at one or more corners and stand on signoff/pending with their causes and best figures: hold_loop_overshoot (ss_cold), track_offset_lambda_p (ff_hot), buffer_slope (ss_cold and ff_hot), core_tau_a and core_tau_b, and the stretch row sfdr_model. The design notes record the attempts on each. Settling is met at the nominal draw only: over 10 fixed-seed mismatch samples at ss_cold the rising step spreads from -4.38 to +1.98 mV, and the yield row settling_mismatch is not built.

@@ -914,11 +914,129 @@ The smaller node B and G1 left the hold loop less damped: with one S5 unit the c
 The kept cut
 ------------
 
-The compact layout of this section with S1 of one unit, S5 of two, Cff (2 x 2 um, G1 to node B), Cso (6 x 6 um, G1 to SO), and the VCN follower and sink at six fingers each; the mirror, the Mcp and Mcn pairs, the Mn fingers, Ssa and Ssb keep the third cut's sizes. On the drawn core (``signoff run`` on both configurations, the run that CI makes) every locked row is met: hold error 0.13, 0.23 and -0.25 mV at tt, ss_cold and ff_hot (within 0.41 mV at every level), sigma 0.19 mV over 30 samples, gain error -1.43, -1.92 and -2.19%, settling within 0.67 mV on both steps at every corner, droop within 1.29 mV, sfdr 52.2, 48.3 and 52.0 dB, power 1.81 mW at tt, function within 1.85 mV, stability 0%. The model agrees within 0.42 mV and its 4096-sample SFDR is 52.8, 49.6 and 52.5 dB against the 54 dB stretch row.
+The compact layout of this section with S1 of one unit, S5 of two, Cff (2 x 2 um, G1 to node B), Cso (6 x 6 um, G1 to SO), and the VCN follower and sink at six fingers each; the mirror, the Mcp and Mcn pairs, the Mn fingers, Ssa and Ssb keep the third cut's sizes. On the drawn core (``signoff run`` on both configurations, the run that CI makes) every locked row is met: hold error 0.13, 0.23 and -0.25 mV at tt, ss_cold and ff_hot (within 0.41 mV at every level), sigma 0.19 mV over 30 samples, gain error -1.43, -1.92 and -2.19%, settling within 0.67 mV on both steps at every corner against a read 20 ns after the first held sample (section 16 measures it against the settled held sample), droop within 1.29 mV, sfdr 52.2, 48.3 and 52.0 dB, power 1.81 mW at tt, function within 1.85 mV, stability 0%. The model agrees within 0.42 mV and its 4096-sample SFDR is 52.8, 49.6 and 52.5 dB against the 54 dB stretch row.
 
 Among the budget rows, hold_loop_overshoot still misses at ss_cold (13.1%), track_offset_lambda_p at ff_hot (2.58 mV) and buffer_slope at ss_cold and ff_hot (-1.80% and -2.13%); each stays on the pending list. Power at tt rose from 1.77 to 1.81 mW (2.03 mW at ff_hot) with the VCN follower's extra 3 I_ref. buffer_drift (0.16 mV at ff_hot), headroom_mcn (50.5 mV at ss_cold) and track_loop_overshoot (8.5% at ff_hot) are met with little to spare. core_tau gives tau_A of 0.63, 0.69 and 0.62 ns and tau_B of 1.09, 1.12 and 1.15 ns, both still on the pending list.
 
-16 Not run
+16 Settling against the settled held sample
+===========================================
+
+The settle bench of the earlier cuts read its settled value 20 ns after the first held sample and started the falling step 30 ns after the rising one. Both reads still held a tail of the buffer's bias that lasts about a microsecond, and Cso had been balanced against them. This section records the bench that measures the row as the specification defines it, the cause of the tail, the buffer's new gate nodes and the attempts on the settling row that followed. "Extracted" figures are from ``signoff sim signoff/akisvtrackhold.toml settle --corner CORNER`` on the drawn core; the attempts ran the same run folder's run.sp on a working copy in which only cells.spice was changed (sv_buffer replaced, or Cso's size edited in the extracted netlist), one bench at one corner, one thread each.
+
+The bench
+---------
+
+bench/settle.spice holds 0.55 V for 1.5 us, steps to 0.85 V at a clock rise and holds it for 2 us, then steps back and holds 0.55 V for 2 us. Each figure is the held VOUT 9 ns into the step's period minus the held VOUT at the same phase of the level's last period, 1.98 us later. Each level must move less than 0.01 mV over its last 480 ns, and the two settled levels must differ by the step, or the bench prints no figure. A run held at one level from the operating point is not settled: at ss_cold, 0.85 V, VOUT rose 0.54 mV over the first 2 us. The run takes a 0.2 ns maximum step, with sources that put a breakpoint every 10 ps from 1 ns before each read period's clock rise to its read. On the old circuit at ss_cold this gives 1.647 mV for the falling step, against 1.644 mV with a 20 ps maximum step everywhere, and 1.703 and 1.674 mV with 0.2 ns and 50 ps everywhere. Outside the read windows the held output is off by up to about 0.5 mV, so nothing is read there.
+
+Cause of the tail
+-----------------
+
+The old circuit gave 1.64 mV for the falling step at ss_cold (rising -0.21 mV), 1.66 mV at ss, 1.7 V, 125 C, 1.15 mV at ss, 1.9 V, -40 C, 0.86 mV at tt and 0.85 mV at ff_hot. At the read of the falling step at ss_cold VOUT was 1.64 mV off while SO was 0.66 mV off: the rest was the follower's level shift. VBP stood 0.65 mV and VBN 0.33 mV low, and both took about a microsecond to return. A 10 nF capacitor added from a node to ground (diagnostic only) gave, rising / falling in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor added
+     - ss_cold
+   * - none
+     - -0.21 / 1.64
+   * - on VBP
+     - 0.57 / 0.94
+   * - on VBN
+     - -0.05 / 1.55
+   * - on VBP and VBN
+     - 0.80 / 0.76
+
+At ss, 1.7 V, 125 C the same pair gave 0.42 / 0.99 mV. Twelve 14/1 um pull-ups took their gates from the beta multiplier's VBP and eleven sinks from its VBN, both decoupled by several picofarads and driven by diodes of a few microamperes. Each output step kicked them through the gate-drain capacitance of the devices whose drains swing. At ss_cold and 0.85 V a pull-up finger sits 47 mV above V_DS(sat), and its gate-drain capacitance is 6.2 fF against 0.13 fF at 0.55 V, so most of the kick arrives at the top of the range. The follower's gm is about that of the pull-ups, so VBP's error reached VOUT nearly one to one.
+
+Hand sizing of the buffer's gate nodes
+--------------------------------------
+
+The kick has to leave through a conductance of its own within a few nanoseconds, instead of through the multiplier. At ss_cold a pull-up finger carries 7.0 uA (1.25 I_ref) with gm 110 uS and 71 fF of gate, so a node with the twelve pull-ups, the four lift sources and a diode of k fingers of the same unit settles with tau = (16 + k) 71 fF / (k 110 uS): 2.6 ns for k = 4 and 1.9 ns for k = 8. Eight diode fingers need 10 I_ref, fed by ten sink units on VBN whose drains hold still. The sinks of the replica and of VCN get a node of their own in the same way: fourteen 5/1 um gates of 27 fF and five diode units at 105 uS give about 0.8 ns, fed with 5 I_ref by four pull-up units. VBP and VBN then gate only the floor source and the feeds.
+
+Attempts
+--------
+
+Each attempt below changed sv_buffer only, on the drawn core with Cso at 6 um, rising / falling in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_cold
+     - ss, 1.9 V, -40 C
+     - Reading of the waveform
+   * - pull-up gate node (8 diode units) fed from VBN, sinks on VBN
+     - 1.47 / 0.26
+     - --
+     - VBN still took the sinks' kick, 0.48 mV for microseconds, and the feed carried it to the pull-ups
+   * - the same with the lift and floor sources on the node
+     - 2.11 / -0.04
+     - --
+     - as above
+   * - pull-up gate node and sink gate node (b)
+     - 1.13 / 0.63
+     - 1.07 / 0.47
+     - VBP 0.08 mV, VBN 0.01 mV and both gate nodes within 0.2 mV at the read; VCN 17 mV low at the PH1 fall after the rising step, and the X nodes lift the held gates by about 3.5% of its move during the hold
+   * - b with Cso 7 um
+     - -0.27 / 0.61
+     - 1.09 / 0.47
+     - at 1.9 V S1 is strong and Cso does not move the rising error
+   * - b with the VCN follower and sink at twelve fingers
+     - --
+     - 2.07 / -0.48
+     - more gate on the lift node
+   * - b with the lift chain at 4 I_ref from VBP units, the resistor halved (c)
+     - 0.95 / -0.14
+     - 1.03 / -0.02
+     - the larger sources' drains, 9 fF each, and a softer replica node kept the lift node slow
+   * - b with the lift chain at 5 I_ref from four pull-up units on the pull-up gate node, 10.64 um resistor (d)
+     - 0.55 / -0.06
+     - 0.82 / -0.01
+     - kept; buffer_slope at tt then missed (-1.70%)
+   * - d with half the feeds (4 diode units on 5 sinks, sink gate node fed by 3 VBP units)
+     - -0.44 / 0.23
+     - 0.43 / 0.07
+     - not kept: SO was 1.58 mV off at 1.9 V and the gate nodes, 0.3 to 0.4 mV off at the read with tau near 3 ns, offset it
+
+Diagnostics on b at ss, 1.9 V, -40 C named the lift node. With VCN driven by an ideal copy of SO the figure was -0.04 / 0.13 mV, with the lift node driven from the real replica plus its settled shift -0.03 / 0.19 mV, with an ideal replica 0.11 / 0.64 mV, and with an ideal bootstrap node 1.01 / 0.45 mV. The lift node settles through the 13 kOhm resistor and the native diode from about 50 to 75 fF, so its time constant goes as its capacitance times the shift over the chain's current. Five I_ref from pull-up units, whose drains are smaller than the 20/1.5 um units', took it to the kept figure.
+
+The larger replica sink then moved the replica current with the input. At tt the replica diode's current rose 2.15 uA from 0.55 to 0.85 V against 1.17 uA before, which the follower took from its own current, and buffer_slope fell from -1.45% to -1.70% at tt. Sinks and diode at 7.5/1.5 um gave -1.66%, and lift sources of 20/1.5 um -1.67%. The replica sinks are now cascoded by four 10/0.5 um nfet_01v8_lvt devices. A gate on the floor stack's stack2 left the sinks 35 mV into triode at ff_hot, so the cascode gate sits one cascode Vgs above a 54 um resistor that carries 1.25 I_ref. That leaves every sink 98 to 149 mV and every cascode at least 148 mV above saturation at the three corners, and gives -1.24% at tt. The chain's resistor was then trimmed to 9.2 um, which puts VCN within 5 mV under its former level at every corner and level, so that headroom_mcn keeps its margin.
+
+Cso
+---
+
+Cso was balanced on the settled reference with the kept buffer, rising error at ss_cold / at ss, 1.7 V, 125 C in mV: 0.86 / 0.34 at 5.75 um, 0.55 / -0.05 at 6 um and 0.22 / -0.44 at 6.25 um, with the falling errors unchanged (-0.06 and 0.64 mV). The two balance near 6.17 um, and Cso is drawn at 6.2 x 6.2 um. At 1.9 V, tt and ff_hot it hardly moves the figures, because S1 is strong there. Cso remains a compensation of S1's residue at the bottom of the supply range.
+
+The kept cut
+------------
+
+The following table gives the settling row of the kept cut on the drawn core, rising / falling in mV. The three sign-off corners are from ``signoff sim`` of every bench; the two crossings were run on a working copy with this sv_buffer and again by ``make crossings`` (doc/crossings.rst), which agrees to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling
+   * - tt
+     - 0.53 / 0.04
+   * - ss_cold
+     - 0.28 / -0.57
+   * - ff_hot
+     - -0.06 / 0.27
+   * - ss, 1.7 V, 125 C
+     - -0.41 / 0.64
+   * - ss, 1.9 V, -40 C
+     - 0.82 / -0.26
+
+The crossings run gives at most 0.87 mV at all seven crossings, at tt with resistors and capacitors high. Every other row is met where it was met before, from ``signoff sim`` of every bench at the three corners: gain error -1.17, -1.58 and -1.98%, droop within 1.10 mV, sfdr 52.1, 49.3 and 51.8 dB, buffer_drift within 0.02 mV, headroom_mcn 52.7 mV at ss_cold and track_loop_overshoot 8.5% at ff_hot. buffer_slope improves to -1.24, -1.51 and -1.96%, and hold_loop_overshoot at ss_cold to 11.8%; both stay on the pending list. Power at tt rises from 1.81 to 2.07 mW with the 15 I_ref of the two gate-node feeds, the 3 I_ref more in the lift chain and replica sink, and the cascode gate's 1.25 I_ref.
+
+Mismatch
+--------
+
+The settle bench was run once over 10 fixed-seed mismatch samples at ss_cold on the kept cut, from a working copy of the configuration in which the settling row has ``samples = 10`` (extracted core). The falling step stays within -0.88 to -0.25 mV, but the rising step spreads from -4.38 to +1.98 mV, and 5 of the 10 samples miss 1 mV (samples 2, 4, 5, 8 and 9). Settling is therefore met at the nominal draw only. DR-29 reads the rising spread as the residue of one unit of S1, whose resistance follows its threshold at 0.85 V when cold, against Cso's balance; that reading was not checked again on these samples. The yield row, settling_mismatch, is not built and stands on the pending list.
+
+17 Not run
 ==========
 
-No core-only sine at ss_cold has been run for these cuts, and mismatch was run through the hold bench only. Cso's balance against the X nodes' lift was tuned at the three sign-off corners; the crossings (doc/crossings.rst) run the block benches, not the settle bench. The model is characterised at the three sign-off corners without mismatch. The noise bench's stand-in for the follower's gate in hold (bench/noise.spice) is a capacitor the size of the ten held fingers and Cff, about 370 fF, and was not resized for Cso's 77 fF on G1. The noise estimate and the crossings are described in the datasheet.
+No core-only sine at ss_cold has been run for these cuts. Mismatch was run through the hold bench and, once, through the settle bench at ss_cold (section 16). The settle bench was run at the three sign-off corners and at the crossings; Cso's balance was set at ss, 1.7 V, -40 C and 125 C. The model is characterised at the three sign-off corners without mismatch. The noise bench's stand-in for the follower's gate in hold (bench/noise.spice) is a capacitor the size of the ten held fingers and Cff, about 370 fF, and was not resized for Cso's 82 fF on G1. The noise estimate and the crossings are described in the datasheet.

@@ -5,7 +5,7 @@ akisvtrackhold design review
 1 Findings
 ==========
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 to DR-20 were found in the second cut's own runs, a review of the second cut's revision added DR-21 to DR-27, and DR-28 was found in the compact redraw's own runs. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures, except the state of DR-2, which is from this revision's model and sfdr benches (extracted core); rows DR-10 to DR-20 quote ``signoff sim`` runs of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise; rows DR-21 to DR-26 quote the third cut's ``signoff run`` of both configurations (extracted core) unless they say otherwise, and the states of DR-23, DR-24, DR-27 and DR-28 quote this revision's run. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
+The plan was reviewed before design by reviewers who had only the requirements and the plan, a second reading of the plan added DR-10, and a review of the first cut's revision added DR-11 to DR-17. DR-18 to DR-20 were found in the second cut's own runs, a review of the second cut's revision added DR-21 to DR-27, DR-28 was found in the compact redraw's own runs, and DR-35 in a settle bench that reads the settled held sample. Each finding below gives its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Rows DR-1 to DR-9 quote the first cut's schematic figures, except the state of DR-2, which is from this revision's model and sfdr benches (extracted core); rows DR-10 to DR-20 quote ``signoff sim`` runs of the second cut, one bench at one corner, on the extracted sv_core with the other blocks from their schematics, unless they say otherwise; rows DR-21 to DR-26 quote the third cut's ``signoff run`` of both configurations (extracted core) unless they say otherwise, and the states of DR-23, DR-24, DR-27, DR-28 and DR-35 quote this revision's runs. The whole sign-off of the same revision (CI) gives the same figures, since every run is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The acquisition lead 3 tau_A + 2 tau_B - tau_G1 varies with the signal and sets HD2.
      - serious
      - Locked tone moved to 1/64 of fs. The lead is measured by the model bench and carried by the model.
-     - model bench: lead from the CLK edge 1.46, 0.98 and 0.70 ns at 0.60, 0.70 and 0.80 V at tt (1.38 to 0.43 ns at ss_cold, 1.65 to 0.91 ns at ff_hot). sfdr row met, 50.3, 47.1 and 50.1 dB; 33.6 dB at 7/64 of fs at tt (doc/plots/sfdr_7_64.png); sfdr_model stretch row missed, 50.9, 47.6 and 50.8 dB. The core-only sine at ss_cold was not run.
+     - model bench: lead from the CLK edge 1.14, 0.75 and 0.52 ns at 0.60, 0.70 and 0.80 V at tt (1.12 to 0.38 ns at ss_cold, 1.30 to 0.69 ns at ff_hot). sfdr row met, 52.1, 49.3 and 51.8 dB; 35.4 dB at 7/64 of fs at tt (doc/plots/sfdr_7_64.png); sfdr_model stretch row missed, 52.6, 50.1 and 52.4 dB. The core-only sine at ss_cold was not run.
    * - DR-3
      - Settling residues on node A (three times) and G2 (twice) multiply at ss_cold, VIN = 0.55 V.
      - serious
@@ -160,8 +160,13 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - DR-28
      - After a 300 mV rising step at ss_cold G1 ends the track phase 2.4 mV high and the held gates are lifted while VCN, 11 to 13 mV low at the edge, settles the X nodes; the held value is 3.65 mV off on the drawn core and 2.40 mV on the schematic.
      - serious
-     - Cso (6 x 6 um MIM) from G1 to SO, which carries part of VIN's step onto G1 and leaves G1 a little low at the edge against the X nodes' lift, and the VCN follower and sink doubled; Cff kept for the track loop. The balance moves about 1 mV a micrometre of Cso's side at ss_cold (design notes, section 15).
-     - settle, extracted: within 0.67 mV at every corner and both steps; track_loop_overshoot at most 8.7%. Met.
+     - Cso (6.2 x 6.2 um MIM) from G1 to SO, which carries part of VIN's step onto G1 and leaves G1 a little low at the edge against the X nodes' lift, and the VCN follower and sink doubled; Cff kept for the track loop. The balance moves about 1.3 mV a micrometre of Cso's side at ss_cold (design notes, sections 15 and 16).
+     - settle, extracted, against the settled held sample: within 0.57 mV at the three corners, both steps; track_loop_overshoot at most 8.5%. Met at the nominal draw (DR-35).
+   * - DR-35
+     - The settle bench read its reference inside a microsecond bias tail; against the settled sample ss_cold's falling step was 1.64 mV.
+     - serious
+     - Own diodes for buffer gates, faster VCN chain, Cso 6.2 um.
+     - settle: within 0.87 mV wherever run.
 
 2 Fixes not taken
 =================

@@ -28,22 +28,22 @@ The first table gives each row of the specification at the three sign-off corner
 |---|---|---|---|---|---|
 | hold_error | hold | within 4 mV | 0.13 mV | 0.23 mV | -0.25 mV |
 | hold_error_sigma | hold, 30 samples | at most 5 mV | 0.19 mV | | |
-| gain_error | gain | within 3% | -1.43% | -1.92% | -2.19% |
-| settling, rising step | settle | within 1 mV | 0.35 mV | 0.43 mV | -0.06 mV |
-| settling, falling step | settle | within 1 mV | 0.26 mV | 0.67 mV | 0.21 mV |
-| droop at 125 C, 0.55 V | droop | within 1.5 mV | -0.80 mV | -1.29 mV | -0.53 mV |
-| droop at 125 C, 0.85 V | droop | within 1.5 mV | -0.24 mV | 0.25 mV | -0.26 mV |
-| sfdr | sfdr | at least 44 dB | 52.2 dB | 48.3 dB | 52.0 dB |
-| power | sfdr | at most 2.2 mW | 1.81 mW | | |
-| function_tt, function | function | at most 5 mV | 1.30 mV | 1.85 mV | 1.21 mV |
+| gain_error | gain | within 3% | -1.17% | -1.58% | -1.98% |
+| settling, rising step | settle | within 1 mV | 0.53 mV | 0.28 mV | -0.06 mV |
+| settling, falling step | settle | within 1 mV | 0.04 mV | -0.57 mV | 0.27 mV |
+| droop at 125 C, 0.55 V | droop | within 1.5 mV | -0.78 mV | -1.10 mV | -0.59 mV |
+| droop at 125 C, 0.85 V | droop | within 1.5 mV | -0.42 mV | 0.21 mV | -0.44 mV |
+| sfdr | sfdr | at least 44 dB | 52.1 dB | 49.3 dB | 51.8 dB |
+| power | sfdr | at most 2.2 mW | 2.07 mW | | |
+| function_tt, function | function | at most 5 mV | 1.37 mV | 1.77 mV | 1.34 mV |
 | stability | step | at most 10% | 0% | 0% | 0% |
-| startup_settle, bias current within 2% after a 20 us supply ramp | startup | at most 5 us | 0 us | 2.4 us | 0 us |
+| startup_settle, bias current within 2% after a 20 us supply ramp | startup | at most 5 us | 0 us | 1.9 us | 0 us |
 | startup_current | startup | at least 1 uA | 68.9 uA | 49.9 uA | 99.7 uA |
-| model_agreement | model | at most 1.5 mV | 0.30 mV | 0.22 mV | 0.42 mV |
+| model_agreement | model | at most 1.5 mV | 0.25 mV | 0.23 mV | 0.22 mV |
 | hold_error_2mv (stretch) | hold | within 2 mV | 0.13 mV | 0.23 mV | -0.25 mV |
-| sfdr_model (stretch) | model | at least 54 dB | **52.8 dB** | **49.6 dB** | **52.5 dB** |
+| sfdr_model (stretch) | model | at least 54 dB | **52.6 dB** | **50.1 dB** | **52.4 dB** |
 
-The hold bench also prints the hold error at the ends of the range, for the datasheet: 0.11 mV at 0.55 V and 0.41 mV at 0.85 V at tt, 0.35 and 0.37 mV at ss_cold, and -0.19 and -0.12 mV at ff_hot. The stability row's step now passes through Ssa and the buffer; node B's own track loop is held by the project row track_loop_overshoot below.
+The hold bench also prints the hold error at the ends of the range, for the datasheet: 0.21 mV at 0.55 V and 0.39 mV at 0.85 V at tt, 0.45 and 0.16 mV at ss_cold, and -0.11 and -0.13 mV at ff_hot. The stability row's step now passes through Ssa and the buffer; node B's own track loop is held by the project row track_loop_overshoot below.
 
 The project's own budget rows hold each block to its share (architecture budgets), from the block benches at this revision. The track_offset split and the headroom bench read the extracted core's node voltages and take lambda, gm/Id and V_DS(sat) from kit fingers set to the same operating point.
 
@@ -53,22 +53,22 @@ The project's own budget rows hold each block to its share (architecture budgets
 | clkgen_nonoverlap_sampling, PH1 fall to PH2 rise | clkgen | 100 to 400 ps | 167 ps | 218 ps | 140 ps |
 | clkgen_ph1_fall | clkgen | at most 150 ps | 27 ps | 30 ps | 29 ps |
 | clkgen_track_time | clkgen | at least 4.4 ns | 4.80 ns | 4.74 ns | 4.82 ns |
-| buffer_slope | buffer | within 1.5% | -1.45% | **-1.80%** | **-2.13%** |
-| buffer_headroom, VOUT at 0.85 V | buffer | at most 1.60 V | 1.351 V | 1.547 V | 1.121 V |
-| buffer_drift, 9 ns against 19 ns after a 300 mV step | buffer | within 0.2 mV | 0.15 mV | | 0.16 mV |
+| buffer_slope | buffer | within 1.5% | -1.24% | **-1.51%** | **-1.96%** |
+| buffer_headroom, VOUT at 0.85 V | buffer | at most 1.60 V | 1.353 V | 1.547 V | 1.129 V |
+| buffer_drift, 9 ns against 19 ns after a 300 mV step | buffer | within 0.2 mV | 0.01 mV | | 0.003 mV |
 | strongarm_load_decides, both 2 mV cases | strongarm | 1 | 1 | 1 | 1 |
 | track_offset_lambda_p | track_offset | within 0.75 mV | 0.49 mV | -0.40 mV | **2.58 mV** |
-| track_offset_lambda_n | track_offset | within 0.75 mV | 0.16 mV | -0.18 mV | 0.66 mV |
-| headroom_mn, Mn1 to Mn4 | headroom | at least 50 mV | 89 mV | 71 mV | 84 mV |
-| headroom_mcn, McnA and McnB | headroom | at least 50 mV | 214 mV | 50.5 mV | 127 mV |
+| track_offset_lambda_n | track_offset | within 0.75 mV | 0.16 mV | -0.19 mV | 0.66 mV |
+| headroom_mn, Mn1 to Mn4 | headroom | at least 50 mV | 87 mV | 69 mV | 84 mV |
+| headroom_mcn, McnA and McnB | headroom | at least 50 mV | 217 mV | 52.7 mV | 128 mV |
 | headroom_mp, Mp1 and Mp2 | headroom | at least 50 mV | 150 mV | 204 mV | 56 mV |
 | headroom_mcp, Mcp1 and Mcp2 | headroom | at least 50 mV | 268 mV | 263 mV | 63 mV |
-| hold_loop_overshoot, 2 uA into node B in hold, 0.85 V | hold_loop | at most 10% | 3.6% | **13.1%** | 4.1% |
-| track_loop_overshoot, node B, PH1 on, 30 mV steps | track_loop | at most 10% | 3.7% | 2.1% | 8.5% |
+| hold_loop_overshoot, 2 uA into node B in hold, 0.85 V | hold_loop | at most 10% | 3.1% | **11.8%** | 4.1% |
+| track_loop_overshoot, node B, PH1 on, 30 mV steps | track_loop | at most 10% | 3.9% | 2.2% | 8.5% |
 | hold_offset_lambda, G1 - VIN in hold at DC | hold_offset | within 0.75 mV | -0.02 mV | -0.06 mV | 0.08 mV |
-| model_pedestal, the model's step at the sampling edge at 0.70 V | model | within 4 mV | 0.13 mV | 0.21 mV | -0.20 mV |
+| model_pedestal, the model's step at the sampling edge at 0.70 V | model | within 4 mV | 0.15 mV | 0.22 mV | -0.18 mV |
 
-Each headroom figure is the least of its devices at 0.55 V and 0.85 V; the hold loop's step at 0.55 V is monotonic at every corner, and at 0.85 V the hold_loop bench also prints the overshoot of SO (8.2%, 23.4% and 6.3%) and of VOUT (1.5%, 11.0% and 2.5%). track_loop_overshoot and hold_offset_lambda give the worst of their levels (0.55, 0.70 and 0.85 V). The model misses the 54 dB stretch row for the reason that the transistors' sfdr row sits near 48 to 52 dB: the cell's acquisition lead falls from about 1.1 to 1.3 ns at 0.60 V to 0.36 to 0.67 ns at 0.80 V, and its variation makes a second harmonic (doc/design_notes.rst, sections 13 and 14).
+Each headroom figure is the least of its devices at 0.55 V and 0.85 V; the hold loop's step at 0.55 V is monotonic at every corner, and at 0.85 V the hold_loop bench also prints the overshoot of SO (7.3%, 20.4% and 6.1%) and of VOUT (0%, 4.2% and 1.5%). track_loop_overshoot and hold_offset_lambda give the worst of their levels (0.55, 0.70 and 0.85 V). The model misses the 54 dB stretch row for the reason that the transistors' sfdr row sits near 49 to 52 dB: the cell's acquisition lead falls from about 1.1 to 1.3 ns at 0.60 V to 0.38 to 0.69 ns at 0.80 V, and its variation makes a second harmonic (doc/design_notes.rst, sections 13 and 14).
 
 The drawn core is judged by its own configuration, `signoff run signoff/sv_core.toml`: zero DRC errors in Magic's full rules and in KLayout's deck, an LVS match in netgen, sv_core.area_um2 = 4531.2, the four planted faults caught, and two rows on the core alone.
 
@@ -79,7 +79,7 @@ The drawn core is judged by its own configuration, `signoff run signoff/sv_core.
 
 core_tau also prints node A's overshoot on that step: 3.1%, 1.9% and 9.0%. The switch_charge bench has no row: it is a design bench whose figures for the first cut are in doc/design_notes.rst, section 2, and the sign-off does not run it.
 
-The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop is met since the sense node took the output and Ssa was widened to 11 um, whose charge at the PH1 fall balances Ssb's kick at the PH2 rise (doc/design_notes.rst, section 14). Settling is met on the drawn core since the compact redraw of sv_core, which took node B from 82 to 29 fF and XA and XB from 48 to 20 fF, and since Cso (77 fF from G1 to SO) and a doubled VCN follower: after a rising step at ss_cold one unit of S1 left G1 high at the sampling edge while VCN, still settling, lifted the held gates, and Cso leaves G1 a little low against that lift (section 15). The hold loop rings at 0.85 V when cold, where S5 has little overdrive; two S5 units take it from 30% to 13.1% at ss_cold, and three break the droop row (section 15). core_tau_a and core_tau_b miss because about 0.35 ns of node A's time is the input network before node A moves (section 14).
+The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop is met since the sense node took the output and Ssa was widened to 11 um, whose charge at the PH1 fall balances Ssb's kick at the PH2 rise (doc/design_notes.rst, section 14). The settle bench compares the first held sample after each step with the held sample of the same level about 2 us later, since the buffer's bias once recovered from a step over a microsecond. The buffer's pull-ups and sinks now take their gates from diodes of their own, which recover in about 2 ns, and the VCN shift chain runs at 5 I_ref; Cso (6.2 x 6.2 um, G1 to SO) balances the rising error at ss, 1.7 V between -40 and 125 C (section 16). Settling also holds at ss with 1.7 V and 125 C (-0.41 and 0.64 mV) and with 1.9 V and -40 C (0.82 and -0.26 mV). Over 10 fixed-seed mismatch samples at ss_cold the rising step still spreads from -4.38 to +1.98 mV (5 samples outside 1 mV), so settling is met at the nominal draw only (section 16). The hold loop rings at 0.85 V when cold, where S5 has little overdrive; two S5 units take it from 30% to 11.8% at ss_cold, and three break the droop row (section 15). core_tau_a and core_tau_b miss because about 0.35 ns of node A's time is the input network before node A moves (section 14).
 
 ## 2 Use
 
@@ -105,7 +105,7 @@ make check
 
 `make model` compiles the behavioural model with Icarus Verilog and runs its self-test on the parameters in tests/cases/; the model bench compiles it again for each corner with the parameters that it fits.
 
-CI (.ci/run) checks the tools it needs (ngspice, Icarus Verilog, signoff, Magic, netgen, KLayout and the kit under PDK_ROOT), installs the Python packages (numpy, pytest and matplotlib), calls `make check` and prints signoff/pending. Two more targets stay outside CI. `make plots` redraws doc/plots/sv_core_layout.png through KLayout's Python module ($PYTHON_EXE) and the datasheet's plots from fresh tt runs of the benches in bench/plots/plots.toml and of the settle, sfdr and model benches (about 7 minutes). `make crossings` runs each block's shortest bench at six crossings of the ranges and writes doc/crossings.rst, misses included (about 7 minutes).
+CI (.ci/run) checks the tools it needs (ngspice, Icarus Verilog, signoff, Magic, netgen, KLayout and the kit under PDK_ROOT), installs the Python packages (numpy, pytest and matplotlib), calls `make check` and prints signoff/pending. Two more targets stay outside CI. `make plots` redraws doc/plots/sv_core_layout.png through KLayout's Python module ($PYTHON_EXE) and the datasheet's plots from fresh tt runs of the benches in bench/plots/plots.toml and of the settle, sfdr and model benches (about 15 minutes). `make crossings` runs each block's shortest bench and the settle bench at seven crossings of the ranges and writes doc/crossings.rst, misses included (about 30 minutes, two runs at a time).
 
 ## 3 Files
 
