@@ -15,6 +15,8 @@
 .param wn  = 5      ln0 = 0.9    $ native level-shift finger, longest bin for the least drain-induced lowering
 .param wst = 10     lst = 1      $ floor reference diode finger, four in parallel at I_ref
 .param wdc = 10     ldc = 10     $ decoupling capacitor finger, about 0.85 pF
+.param wcc = 10     lcc = 0.5    $ replica sink cascode finger, four of them, and its gate's diode
+.param lcb = 54                 $ cascode gate resistor, about 26 kOhm, 0.2 to 0.3 V at 1.25 I_ref
 .param lsh = 9.2                $ about 4.5 kOhm, 5 I_ref across it sets VCN - IN (0.22 to 0.19 V at ss_cold, where McnA's headroom binds)
 
 * ---------------------------------------------------------------------------
@@ -39,7 +41,7 @@ XMpul   OUT     pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L=
 * cold. On the beta multiplier's decoupled VBP the kick took about a
 * microsecond to recover and shifted the follower's level shift at the held
 * read. A diode of the pull-up's own unit drains it in about 2 ns.
-XMpda   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ eight units, tau about 1.9 ns at ss_cold with the sixteen gates on the node
+XMpda   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ eight units, tau about 2.3 ns at ss_cold with the 21 other gates on the node
 XMpdb   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
 XMpdc   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
 XMpdd   pullgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
@@ -65,7 +67,7 @@ XMpna   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L
 XMpnb   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
 XMpnc   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
 XMpnd   sinkgate pullgate VDD     VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
-XMsda   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ five units at I_ref each, tau about 0.8 ns with the fourteen sinks
+XMsda   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}  $ five units at I_ref each, tau about 1 ns with the fourteen sinks
 XMsdb   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 XMsdc   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 XMsdd   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
@@ -74,7 +76,8 @@ XMsde   sinkgate sinkgate VSS     VSS     sky130_fd_pr__nfet_01v8      W={wsk} L
 * VBP decoupling
 * The bias nodes gate only devices whose drains hold still. The capacitors
 * filter the beta multiplier's noise before the feeds: without them the track
-* noise estimate at VOUT rises from 238 to 284 uV at tt.
+* noise estimate at VOUT rises from 238 to 284 uV at tt (noise bench, extracted
+* core).
 XMdpa   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}  $ 12 pF in all, inverted at every corner
 XMdpb   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
 XMdpc   VDD     VBP     VDD     VDD     sky130_fd_pr__pfet_01v8_lvt  W={wdc} L={ldc} ad={0.29*wdc} as={0.29*wdc} pd={2*(wdc+0.29)} ps={2*(wdc+0.29)}
@@ -137,18 +140,18 @@ XMkre   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk
 XMkrf   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 XMkrg   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
 XMkrh   replicasink sinkgate VSS VSS sky130_fd_pr__nfet_01v8      W={wsk} L={lsk} ad={0.29*wsk} as={0.29*wsk} pd={2*(wsk+0.29)} ps={2*(wsk+0.29)}
-XMrca   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ holds the sinks' drains still; their channel-length modulation moved the replica current with IN and took buffer_slope at tt to -1.70%
-XMrcb   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMrcc   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMrcd   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrca   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W={wcc} L={lcc} ad={0.29*wcc} as={0.29*wcc} pd={2*(wcc+0.29)} ps={2*(wcc+0.29)}  $ holds the sinks' drains still; their channel-length modulation moved the replica current with IN and took buffer_slope at tt to -1.70%
+XMrcb   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W={wcc} L={lcc} ad={0.29*wcc} as={0.29*wcc} pd={2*(wcc+0.29)} ps={2*(wcc+0.29)}
+XMrcc   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W={wcc} L={lcc} ad={0.29*wcc} as={0.29*wcc} pd={2*(wcc+0.29)} ps={2*(wcc+0.29)}
+XMrcd   replica cascode replicasink VSS sky130_fd_pr__nfet_01v8_lvt  W={wcc} L={lcc} ad={0.29*wcc} as={0.29*wcc} pd={2*(wcc+0.29)} ps={2*(wcc+0.29)}
 
 * cascode gate
 * The gate sits one cascode Vgs above a resistor drop of 1.25 I_ref, which
 * rises when hot as the sinks' V_DS(sat) does. It leaves each sink 98 to 149 mV
 * and each cascode at least 148 mV above saturation at the three corners.
 XMpcb   cascode pullgate VDD    VDD     sky130_fd_pr__pfet_01v8      W={wpu} L={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}  $ one pull-up unit, 1.25 I_ref
-XMdcb   cascode cascode cascrail VSS    sky130_fd_pr__nfet_01v8_lvt  W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ a cascode finger
-XRcb    cascrail VSS    VSS     sky130_fd_pr__res_high_po_0p69 l=54  $ about 26 kOhm, 0.2 to 0.3 V
+XMdcb   cascode cascode cascrail VSS    sky130_fd_pr__nfet_01v8_lvt  W={wcc} L={lcc} ad={0.29*wcc} as={0.29*wcc} pd={2*(wcc+0.29)} ps={2*(wcc+0.29)}  $ a cascode finger
+XRcb    cascrail VSS    VSS     sky130_fd_pr__res_high_po_0p69 l={lcb}
 
 * ---------------------------------------------------------------------------
 * Cascode gate shift, VCN = replica + 5 I_ref x Rshift

@@ -234,9 +234,9 @@ In track VOUT follows VIN through Ssa, so the cell's own noise is not in the tra
 8 Crossings
 ===========
 
-``make crossings`` runs each block's shortest bench, and the settle bench, at seven crossings that the sign-off corners leave out: ff at 1.7 V and 125 C, ss at 1.9 V and -40 C, ss at 1.7 V and 125 C, tt with resistors and capacitors high and low, and sf and fs at tt supply. It is a make target outside CI, and doc/crossings.rst holds its results, misses included. Every block runs at every crossing. Settling is met at every crossing, at most 0.87 mV (tt with resistors and capacitors high), and so are the hold error (at most 0.35 mV), stability, the clock generator's rows and start-up. track_offset_lambda_p misses at ff with 1.7 V and 125 C (1.56 mV), at ss with 1.7 V and 125 C (0.79 mV) and at fs (0.79 mV) against 0.75 mV, and buffer_slope misses at ff with 1.7 V and 125 C (-2.11%) and at ss with 1.7 V and 125 C (-1.78%) against 1.5%; both rows are already on the pending list. headroom_mp misses at ss with 1.7 V and 125 C, 9.2 mV against 50 mV, where Mp1 and Mp2 keep 0.21 V of V_DS at the top of the range; the revision before the buffer's gate nodes gives 9.0 mV there, and the miss stands on the pending list.
+``make crossings`` runs each block's shortest bench, and the settle bench, at seven crossings that the sign-off corners leave out: ff at 1.7 V and 125 C, ss at 1.9 V and -40 C, ss at 1.7 V and 125 C, tt with resistors and capacitors high and low, and sf and fs at tt supply. It is a make target outside CI, and doc/crossings.rst holds its results, misses included, on the extracted sv_core with the other blocks from their schematics. Every block runs at every crossing. Settling is met at every crossing, at most 0.87 mV (tt with resistors and capacitors high), and so are the hold error (at most 0.35 mV), stability, the clock generator's rows and start-up. track_offset_lambda_p misses at ff with 1.7 V and 125 C (1.56 mV), at ss with 1.7 V and 125 C (0.79 mV) and at fs (0.79 mV) against 0.75 mV, and buffer_slope misses at ff with 1.7 V and 125 C (-2.11%) and at ss with 1.7 V and 125 C (-1.78%) against 1.5%; both rows are already on the pending list. headroom_mp misses at ss with 1.7 V and 125 C, 9.2 mV against 50 mV, where Mp1 and Mp2 keep 0.21 V of V_DS at the top of the range; the revision before the buffer's gate nodes gives 9.0 mV there, and the miss stands on the pending list.
 
 9 Rows not met
 ==============
 
-The following rows miss at one or more corners and stand on signoff/pending with their causes and best figures: hold_loop_overshoot (ss_cold), track_offset_lambda_p (ff_hot), buffer_slope (ss_cold and ff_hot), core_tau_a and core_tau_b, and the stretch row sfdr_model. The design notes record the attempts on each. Settling is met at the nominal draw only: over 10 fixed-seed mismatch samples at ss_cold the rising step spreads from -4.38 to +1.98 mV, and the yield row settling_mismatch is not built.
+The following rows miss at one or more corners and stand on signoff/pending with their causes and best figures: hold_loop_overshoot (ss_cold), track_offset_lambda_p (ff_hot), buffer_slope (ss_cold and ff_hot), core_tau_a and core_tau_b, and the stretch row sfdr_model. The design notes record the attempts on each. Settling is met at the nominal draw only: over 10 fixed-seed mismatch samples at ss_cold (``signoff sim`` of the settle bench with 10 samples, extracted core) the rising step spreads from -4.38 to +1.98 mV, and the yield row settling_mismatch is not built.

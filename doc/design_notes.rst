@@ -952,7 +952,7 @@ At ss, 1.7 V, 125 C the same pair gave 0.42 / 0.99 mV. Twelve 14/1 um pull-ups t
 Hand sizing of the buffer's gate nodes
 --------------------------------------
 
-The kick has to leave through a conductance of its own within a few nanoseconds, instead of through the multiplier. At ss_cold a pull-up finger carries 7.0 uA (1.25 I_ref) with gm 110 uS and 71 fF of gate, so a node with the twelve pull-ups, the four lift sources and a diode of k fingers of the same unit settles with tau = (16 + k) 71 fF / (k 110 uS): 2.6 ns for k = 4 and 1.9 ns for k = 8. Eight diode fingers need 10 I_ref, fed by ten sink units on VBN whose drains hold still. The sinks of the replica and of VCN get a node of their own in the same way: fourteen 5/1 um gates of 27 fF and five diode units at 105 uS give about 0.8 ns, fed with 5 I_ref by four pull-up units. VBP and VBN then gate only the floor source and the feeds.
+The kick has to leave through a conductance of its own within a few nanoseconds, instead of through the multiplier. At ss_cold a pull-up finger carries 7.0 uA (1.25 I_ref) with gm 110 uS and 71 fF of gate, so a node with the twelve pull-ups, the four lift sources, the five units that feed the sink gate node and the cascode gate (section below), and a diode of k fingers of the same unit, settles with tau = (21 + k) 71 fF / (k 110 uS): 4.0 ns for k = 4 and 2.3 ns for k = 8. On the waveform at ss, 1.9 V, -40 C the node decays with about 2.2 ns. Eight diode fingers need 10 I_ref, fed by ten sink units on VBN whose drains hold still. The sinks of the replica and of VCN get a node of their own in the same way: fourteen 5/1 um gates and five diode units, 27 fF each, at 105 uS a unit give about 1 ns, fed with 5 I_ref by four pull-up units. VBP and VBN then gate only the floor source and the feeds.
 
 Attempts
 --------

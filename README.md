@@ -79,7 +79,7 @@ The drawn core is judged by its own configuration, `signoff run signoff/sv_core.
 
 core_tau also prints node A's overshoot on that step: 3.1%, 1.9% and 9.0%. The switch_charge bench has no row: it is a design bench whose figures for the first cut are in doc/design_notes.rst, section 2, and the sign-off does not run it.
 
-The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop is met since the sense node took the output and Ssa was widened to 11 um, whose charge at the PH1 fall balances Ssb's kick at the PH2 rise (doc/design_notes.rst, section 14). The settle bench compares the first held sample after each step with the held sample of the same level about 2 us later, since the buffer's bias once recovered from a step over a microsecond. The buffer's pull-ups and sinks now take their gates from diodes of their own, which recover in about 2 ns, and the VCN shift chain runs at 5 I_ref; Cso (6.2 x 6.2 um, G1 to SO) balances the rising error at ss, 1.7 V between -40 and 125 C (section 16). Settling also holds at ss with 1.7 V and 125 C (-0.41 and 0.64 mV) and with 1.9 V and -40 C (0.82 and -0.26 mV). Over 10 fixed-seed mismatch samples at ss_cold the rising step still spreads from -4.38 to +1.98 mV (5 samples outside 1 mV), so settling is met at the nominal draw only (section 16). The hold loop rings at 0.85 V when cold, where S5 has little overdrive; two S5 units take it from 30% to 11.8% at ss_cold, and three break the droop row (section 15). core_tau_a and core_tau_b miss because about 0.35 ns of node A's time is the input network before node A moves (section 14).
+The droop figures are read at 125 C at each corner's supply and process, as the row asks. Droop is met since the sense node took the output and Ssa was widened to 11 um, whose charge at the PH1 fall balances Ssb's kick at the PH2 rise (doc/design_notes.rst, section 14). The settle bench compares the first held sample after each step with the held sample of the same level about 2 us later, since the buffer's bias once recovered from a step over a microsecond. The buffer's pull-ups and sinks now take their gates from diodes of their own, which recover in about 2 ns, and the VCN shift chain runs at 5 I_ref; Cso (6.2 x 6.2 um, G1 to SO) balances the rising error at ss, 1.7 V between -40 and 125 C (section 16). Settling also holds at ss with 1.7 V and 125 C (-0.41 and 0.64 mV) and with 1.9 V and -40 C (0.82 and -0.26 mV), from `make crossings` on the extracted core (doc/crossings.rst). Over 10 fixed-seed mismatch samples at ss_cold (`signoff sim` of the settle bench with 10 samples, extracted core) the rising step still spreads from -4.38 to +1.98 mV (5 samples outside 1 mV), so settling is met at the nominal draw only (section 16). The hold loop rings at 0.85 V when cold, where S5 has little overdrive; two S5 units take it from 30% to 11.8% at ss_cold, and three break the droop row (section 15). core_tau_a and core_tau_b miss because about 0.35 ns of node A's time is the input network before node A moves (section 14).
 
 ## 2 Use
 
